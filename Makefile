@@ -8,7 +8,7 @@ XSCHEM_FLAGS := --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := pulse noise loop openloop reset sleep
 
-.PHONY: all benches netlist schematics test pytest signoff plots clean
+.PHONY: all benches netlist schematics test pytest signoff plots crossings clean
 
 all: benches
 
@@ -45,6 +45,43 @@ signoff: netlist
 plots:
 	$(PYTHON) -m gaspar.plots build/signoff/gaspar/spec/noise/tt doc/pulse_noise_tt.png \
 	  --label "schematic, tt, from build/signoff/gaspar (signoff run signoff/gaspar.toml)"
+
+# CROSSINGS OUTSIDE CI
+# Every bench but trim at each corner of bench/crossings.toml, one bench and
+# one corner a call, two at a time, longest first. The figures collect in
+# build/crossings/results.txt and the table in build/crossings/table.md.
+entries = $(shell awk '/^\[\[$(1)\]\]/ {entry = 1} entry && /^name/ {gsub(/"/, "", $$3); print $$3; entry = 0}' $(2))
+CROSSING_BENCHES = $(filter wake powerup,$(call entries,bench,signoff/gaspar.toml)) \
+  $(filter-out wake powerup trim,$(call entries,bench,signoff/gaspar.toml))
+CROSSING_CORNERS = $(call entries,corner,bench/crossings.toml)
+
+crossings: netlist
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo $$bench $$corner; done; done | xargs -P 2 -L 1 sh -c \
+	  '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+	  > build/crossings/$$0.$$1.txt 2>&1; echo "exit $$? of $$0 at $$1" | tee -a build/crossings/$$0.$$1.txt'
+	@cat build/crossings/*.txt > build/crossings/results.txt
+	$(PYTHON) doc/crossings.py build/crossings/results.txt > build/crossings/table.md
+	@cat build/crossings/table.md
+
+# DRAWN CORE
+# The picture is committed, so it is remade by hand after a layout change.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout doc/gaspar_amp.png
+
+layout:
+	@mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaspar_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -5 build/layout/magic.log; exit 1; }
+	@test -s build/layout/gaspar_amp.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+doc/gaspar_amp.png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/gaspar_amp.gds -rd png=$@
+
+# signoff/core.toml reads the drawn cells.
+signoff: layout
 
 clean:
 	rm -rf build

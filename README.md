@@ -52,7 +52,7 @@ The figures below come from the schematic (no layout is drawn yet), from the run
 
 ![One MIP at out and the output noise density, schematic at tt](doc/pulse_noise_tt.png)
 
-The same `pulse` bench on the schematic, run outside CI at the crossings with `python3 -m gaspar.run bench/pulse.spice --corner NAME`, gives a peaking time of 1.283 us at ff_hot_rchigh (ff, 1.89 V, 85 C, passives high), 0.711 us at ss_cold_rclow (ss, 1.71 V, -20 C, passives low), 0.815 us at ff_hot_lowv (ff, 1.71 V, 85 C), 0.923 us at tt_cold (-20 C) and 1.003 us at tt_hot (85 C). Only the `pulse` bench was run at the crossings.
+Every bench but `trim` is also run outside CI at five crossings of the specification's ranges (`make crossings`, with `signoff sim` on `bench/crossings.toml`). The figures and the run that made them are in `doc/crossings.md`.
 
 ## Using it
 
@@ -72,7 +72,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 | `xschem/` | the five leaf schematics and symbols, and the scripts that type them out (`draw_*.py` with the shared writer `sheet.py`) |
 | `netlist/` | `gaspar.spice`, the channel, with the estimated wire loads of the nets between leaves |
 | `bench/` | one ngspice deck for each bench, the shared fixtures in `bench/fixture/`, and the block benches used while designing (`bench/block/`) |
-| `gaspar/` | raw-file reader, peak finder, noise integrator, ENC post-processing, trim search, bench runner |
+| `gaspar/` | raw-file reader, peak finder, noise integrator, ENC post-processing, trim search |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
 | `signoff/` | `gaspar.toml`, the locked `gaspar.limits.toml`, and `pending` |
 | `doc/` | `design_review.rst` and `failures.md` |

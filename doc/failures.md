@@ -102,3 +102,15 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** the `reset` bench gave RF 16.9% above N^2 UT / 10 nA at ss_cold, with +3.4% at tt and -9.3% at ff_hot.
 - **Cause:** about 2 points come from the Ir sink at the edge of its compliance (`ir` at 0.12 V, 9.46 nA); with an ideal 10 nA the block bench still gives +10.9% at ss_cold, so the rest is the replica's own tracking error over temperature in the kit's subthreshold model. Ir was also 3% low at tt (9.71 nA).
 - **Fix:** the Ir chain is 19 reference units instead of 20 (10.5 nA nominal), which centres the spread: -1.5%, +11.5% and -13.5% at tt, ss_cold and ff_hot. The tracking error over temperature itself is not reduced.
+
+## Slow settling after power-on with pd low
+
+- **Failed:** the `powerup` bench (vdd, the bench supply and the reference ramped over 1 ms, `pd` low throughout) settles 200, 220 and 120 us after the ramp at tt, ss_cold and ff_hot, and 60 to 220 us at the crossings (`signoff sim`, one corner at a time). 40 us after the ramp the baseline is 3.94, 9.52 and 3.76 mV off. At ss_cold the MIP is 51 % small 140 us after the ramp, while `csa` dips to 0.45 V.
+- **Cause:** with `pd` low, `dly` follows vdd, so the wake window never opens. The ramp ends with `csa` at 1.62 V and `vg` at 1.30 V at tt, and without the window's 1 uA sink and the short across R_f, `vg` comes back only on Ir into C_f (10.5 nA into 2 pF, about 5 mV/us), which takes 100 to 150 us.
+- **Fix:** none in the circuit yet. `pd` must be held high while the supply ramps, as the `wake` bench does, or a power-on trigger must start the window. The settle time is printed at every corner as `powerup.settle_us`.
+
+## Leakage rows missed at ss_cold_rclow
+
+- **Failed:** at the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) the `leakage` bench with 1 nA into `in` gives a one-MIP pulse of 0.18 mV and a peaking time of 0.62 us (`make crossings`, schematic at 8ac7d69). Every other row held at the five crossings.
+- **Cause:** the same as at ss_cold: `vg` sits at the edge of the Ir sink and MR's subthreshold current saturates below 1 nA, so `csa` collapses.
+- **Fix:** open. It goes with the replica's headroom at ss_cold, after which `make crossings` is run again.
