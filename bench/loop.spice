@@ -18,7 +18,7 @@ iprobe 0 csa_amp DC 0 AC 0
 xreset in csa vg ir pd pdb fast vdd 0 gaspar_reset
 xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
-xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast vdd 0 gaspar_bias
+xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
 cw_in in 0 10f
 cw_csa csa 0 15f
 cw_sh sh 0 10f

@@ -25,26 +25,37 @@ symbol("gaspar_amp", AMP_PORTS)
 RESET_PORTS = [("in", "inout"), ("csa", "inout"), ("vg", "inout"), ("ir", "inout"), ("pd", "in"),
                ("pdb", "in"), ("fast", "in"), ("vdd", "inout"), ("vss", "inout")]
 UNITS = 20
-CASCODES = 55
+CASCODES = 62
+TIES = 5
 PIECES = 25
 WAKE_PIECES = 20
 RAMP_UNITS = 4
+UNIT_L = 8
 sheet = Sheet(RESET_PORTS)
 sheet.cap("CF", 0, -400, 3.01, 3.01, "in", "csa")
 sheet.text("CF 20 fF, bottom plate (c1, metal3) on csa", 30, -430)
 chain = ["in"] + [f"series{index}" for index in range(1, UNITS)] + ["csa"]
 for index in range(UNITS):
-    sheet.mos("pfet", f"MR{index + 1}", 120 * index, -200, 0.42, 2, 1, chain[index + 1], "vg", chain[index], "vdd",
+    sheet.mos("pfet", f"MR{index + 1}", 120 * index, -200, 0.42, UNIT_L, 1, chain[index + 1], "vg", chain[index], "well",
               model="pfet_01v8_lvt")
-sheet.text("MR: 20 lvt units W0.42 L2 in series, RF = 400 UT / Ir", 0, -260)
+sheet.text("MR: 20 lvt units W0.42 L8 in series, RF = 400 UT / Ir. L8 keeps the replica's Vsg near 3.5 UT at ff_hot, "
+           "where L2 left 1.3 UT and RF 42% low", 0, -260)
+sheet.text("MR sits in its own n-well on net well, which follows in at DC through MWT and stays quiet over the pulse. "
+           "A well straight on in made MR's gate and junction capacitance a feedback path once vg follows csa", 0, -290)
+ties = ["in"] + [f"tie{index}" for index in range(1, TIES)] + ["well"]
+for index in range(TIES):
+    sheet.mos("pfet", f"MWT{index + 1}", 2600 + 120 * index, -200, 0.42, UNIT_L, 1, ties[index + 1], "vg", ties[index],
+              "well", model="pfet_01v8_lvt")
+sheet.text("MWT: 5 MR units from in to the well, about 250 MOhm, so the well corner is near 1 kHz and its DC error "
+           "stays below a millivolt", 2600, -260)
 for index in range(UNITS):
-    sheet.mos("pfet", f"MREP{index + 1}", 120 * index, 0, 0.42, 2, 1, "replica_drain", "ir", "replica", "vdd",
+    sheet.mos("pfet", f"MREP{index + 1}", 120 * index, 0, 0.42, UNIT_L, 1, "replica_drain", "ir", "replica", "csa",
               model="pfet_01v8_lvt")
-sheet.text("MREP: 20 of the same unit in parallel, gate on ir", 0, -60)
+sheet.text("MREP: 20 of the same unit in parallel, gate on ir, in the csa well so its Vsg matches MR's with no back bias", 0, -60)
 for index in range(CASCODES):
-    sheet.mos("pfet", f"MC{index + 1}", 120 * (index % 25), 1000 + 120 * (index // 25), 0.42, 2, 1, "ir", "ir",
-              "replica_drain", "vdd", model="pfet_01v8_lvt")
-sheet.text("MC: 55 more units on ir; they hold MREP near 2 UT of Vds, where its current matches the MR units over temperature", 0, 940)
+    sheet.mos("pfet", f"MC{index + 1}", 120 * (index % 25), 1000 + 120 * (index // 25), 0.42, UNIT_L, 1, "ir", "ir",
+              "replica_drain", "csa", model="pfet_01v8_lvt")
+sheet.text("MC: 62 more units on ir hold MREP near 2 UT of Vds. The count centres RF between ss_cold and ff_hot", 0, 940)
 sheet.mos("pfet", "MSW", 0, 200, 4, 1, 1, "replica", "pd", "csa", "csa", model="pfet_01v8_lvt")
 sheet.text("MSW opens with pd high (DR1); lvt with body on csa, so its drop stays near 0.1 mV with csa at 0.8 V (ss_cold)", 60, 170)
 sheet.mos("nfet", "MPD", 400, 200, 0.42, 2, 1, "vg", "pd", "vss", "vss")
@@ -54,20 +65,26 @@ sheet.text("MPU pulls csa to vdd in power-down", 860, 170)
 nodes = ["ir"] + [f"filter{index}" for index in range(1, PIECES)] + ["vg"]
 for index in range(PIECES):
     sheet.res(f"RFLT{index + 1}", 120 * index, 400, 90, nodes[index], nodes[index + 1], "vss")
-sheet.text("R_f: 25 x L90, 2.5 MOhm; with C_f 2 pF about 5 us (DR2)", 0, 340)
+sheet.text("R_f: 25 x L90, 2.5 MOhm (DR2)", 0, 340)
 sheet.mos("nfet", "MFB", 3200, 400, 0.42, 0.15, 1, "ir", "wakeb", "vg", "vss")
 sheet.text("MFB shorts R_f while wakeb is high, so vg follows ir as soon as csa is back", 3260, 370)
-sheet.cap("CFLT1", 0, 550, 22.2, 22.2, "vg", "vss")
-sheet.cap("CFLT2", 120, 550, 22.2, 22.2, "vg", "vss")
-sheet.text("C_f 2 x 1 pF, bottom plates on vss", 30, 500)
+for index in range(2):
+    sheet.cap(f"CIR{index + 1}", 120 * index, 550, 22.2, 22.2, "ir", "vss")
+    sheet.cap(f"CFLT{index + 1}", 300 + 120 * index, 550, 22.2, 22.2, "vg", "vss")
+sheet.text("2 pF on ir and 2 pF on vg, each 2 x 1 pF with bottom plates on vss. The split gives vg two poles "
+           "against csa, so with 1 nA of leakage MR does not discharge Cf within the pulse", 30, 500)
 
 # WAKE SWITCH
-sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "in", model="pfet_01v8_lvt")
-sheet.text("MWK closes in to csa through RWK until wake has ramped up; body on in, so it stays on with in at 0.8 V (ss_cold)", 60, 770)
+sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "well", model="pfet_01v8_lvt")
+sheet.text("MWK closes in to csa through RWK until wake has ramped up; it shares MR's well, so it stays on with in at 0.8 V (ss_cold)", 60, 770)
 nodes = ["wakemid"] + [f"wakeres{index}" for index in range(1, WAKE_PIECES)] + ["csa"]
 for index in range(WAKE_PIECES):
     sheet.res(f"RWK{index + 1}", 300 + 120 * index, 800, 90, nodes[index], nodes[index + 1], "vss")
 sheet.text("RWK: 20 x L90, 2 MOhm: in slews to its level within about 3 us, and with MR off the loop keeps 78 deg at ff_hot (DR3)", 300, 740)
+
+sheet.mos("pfet", "MWS", 2600, 800, 0.42, 0.5, 1, "well", "wake", "csa", "well", model="pfet_01v8_lvt")
+sheet.text("MWS ties the MR well to csa until wake has ramped up, so the charge that vg's rise couples through "
+           "MR's gate into the well goes to csa and not to in", 2660, 770)
 
 # WAKE RAMP
 stack = ["vdd"] + [f"ramp{index}" for index in range(1, RAMP_UNITS)] + ["wake"]

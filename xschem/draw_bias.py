@@ -5,7 +5,7 @@ from sheet import Sheet, symbol
 PORTS = [("iref", "in"), ("pd", "in"), ("pdb", "out"), ("trim3", "in"),
          ("trim2", "in"), ("trim1", "in"), ("trim0", "in"), ("vbn", "out"),
          ("vbp", "out"), ("vcasn", "out"), ("ir", "inout"), ("vbl", "out"),
-         ("fast", "out"), ("vdd", "inout"), ("vss", "inout")]
+         ("fast", "out"), ("rsrc", "out"), ("rfb", "in"), ("vdd", "inout"), ("vss", "inout")]
 
 
 def row(sheet, x0, y, count, place, step=120):
@@ -161,11 +161,23 @@ def build():
     sh.mos("pfet", "MREP1", 320, y + 100, 5, 0.35, 1, "vss", "vbl", "rsrc", "rsrc", model="pfet_01v8_lvt")
     sh.text("two follower units on one vbp unit, as the buffer's ten on five, with their drains "
             "on vss so Vsd matches (the unit's Vsg moves 60 mV between Vsd 0.3 and 1.2 V)", 200, y + 150)
-    sh.mos("pfet", "MOT", 500, y + 100, 2, 2, 1, "tail", "vbp", "vdd", "vdd")
-    sh.mos("pfet", "MOA", 700, y + 200, 8, 2, 1, "oa", "tap", "tail", "tail", model="pfet_01v8_lvt")
-    sh.mos("pfet", "MOB", 900, y + 200, 8, 2, 1, "ob", "rsrc", "tail", "tail", model="pfet_01v8_lvt")
-    sh.mos("pfet", "MOC0", 700, y + 300, 10, 0.5, 1, "om", "vbl", "oa", "oa", model="pfet_01v8_lvt")
-    sh.mos("pfet", "MOC1", 900, y + 300, 10, 0.5, 1, "vbl", "vbl", "ob", "ob", model="pfet_01v8_lvt")
+    for i in range(4):
+        sh.mos("pfet", f"MOT{i}", 500 + 120 * i, y - 200, 4, 2, 1, "tail", "vbo", "vdd", "vdd")
+    sh.mos("pfet", "MOD", 1000, y - 200, 4, 2, 1, "vbo", "vbo", "vdd", "vdd")
+    for i in range(5):
+        sh.mos("nfet", f"MOR{i}", 1200 + 120 * i, y - 200, 1, 2, 1, "vbo", "nref", "vss", "vss")
+    sh.mos("pfet", "MPO", 1900, y - 200, 1, 0.15, 1, "vbo", "pdb", "vdd", "vdd")
+    sh.text("tail MOT: four W4 L2 units on a W4 L2 diode fed by five reference units (1 uA), 4 uA at an eighth of "
+            "the vbp line's current density, so its Vdsat is near 0.1 V. On vbp it was in triode at ss_cold (DR23)",
+            500, y - 130)
+    sh.mos("pfet", "MOA", 700, y + 200, 16, 1, 1, "oa", "tap", "tail", "tail", model="pfet_01v8_lvt")
+    sh.mos("pfet", "MOB", 900, y + 200, 16, 1, 1, "ob", "rfb", "tail", "tail", model="pfet_01v8_lvt")
+    sh.text("pair W16 L1: the W8 L2 area for its offset, at a quarter of the current density, so its Vsg leaves "
+            "MOT out of triode at ss_cold. MOC is W40 so the pair keeps its Vsd at ff_hot", 700, y + 170)
+    sh.text("MOB's gate is the pin rfb and the replica source the pin rsrc, so the loop can be broken for a probe; "
+            "the channel netlist joins them", 900, y + 250)
+    sh.mos("pfet", "MOC0", 700, y + 300, 40, 0.5, 1, "om", "vbl", "oa", "oa", model="pfet_01v8_lvt")
+    sh.mos("pfet", "MOC1", 900, y + 300, 40, 0.5, 1, "vbl", "vbl", "ob", "ob", model="pfet_01v8_lvt")
     sh.mos("nfet", "MOL0", 700, y + 400, 2, 8, 1, "om", "om", "vss", "vss")
     sh.mos("nfet", "MOL1", 900, y + 400, 2, 8, 1, "vbl", "om", "vss", "vss")
     sh.text("amplifier drives vbl until the replica's source equals the tap; "

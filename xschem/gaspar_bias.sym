@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 300 {}
+B 4 -60 -20 60 340 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=in}
 T {iref} -55 -6 0 0 0.2 0.2 {}
@@ -48,10 +48,16 @@ L 4 -80 240 -60 240 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=fast dir=out}
 T {fast} -55 234 0 0 0.2 0.2 {}
 L 4 -80 260 -60 260 {}
-B 5 -82.5 257.5 -77.5 262.5 {name=vdd dir=inout}
-T {vdd} -55 254 0 0 0.2 0.2 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=rsrc dir=out}
+T {rsrc} -55 254 0 0 0.2 0.2 {}
 L 4 -80 280 -60 280 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=vss dir=inout}
-T {vss} -55 274 0 0 0.2 0.2 {}
-T {@symname} -55 305 0 0 0.25 0.25 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=rfb dir=in}
+T {rfb} -55 274 0 0 0.2 0.2 {}
+L 4 -80 300 -60 300 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=vdd dir=inout}
+T {vdd} -55 294 0 0 0.2 0.2 {}
+L 4 -80 320 -60 320 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=vss dir=inout}
+T {vss} -55 314 0 0 0.2 0.2 {}
+T {@symname} -55 345 0 0 0.25 0.25 {}
 T {@name} -55 -40 0 0 0.25 0.25 {}

@@ -21,7 +21,7 @@ Rt1 t1s trim1 1k
 Vt0 t0s 0 {code0*vdd}
 Rt0 t0s trim0 1k
 
-X1 iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast vdd 0 gaspar_bias
+X1 iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
 
 
 * LOADS ON THE LINES

@@ -1,0 +1,64 @@
+Gaspar baseline: phase margin of the baseline amplifier with a Tian probe between rsrc and rfb
+* The leaves are connected as in netlist/gaspar.spice, with the probe
+* between the follower replica's source and the pair's gate. Keep the two alike.
+
+* SUPPLIES AND REFERENCE
+vchannel vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+iset nref 0 5u
+
+* BIAS DAC STAND-IN, TRIM AND POWER-DOWN LOW
+.include bench/fixture/controls.spice
+rpd 0 pd 1k
+
+* CHANNEL WITH THE PROBE
+xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
+xreset in csa vg ir pd pdb fast vdd 0 gaspar_reset
+xshaper csa sh vbl 0 gaspar_shaper
+xbuffer sh out vbp vdd 0 gaspar_buffer
+xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rfb vdd 0 gaspar_bias
+vprobe rfb rsrc DC 0 AC 1
+iprobe 0 rsrc DC 0 AC 0
+cw_in in 0 10f
+cw_csa csa 0 15f
+cw_sh sh 0 10f
+cw_out out 0 10f
+cw_vbl vbl 0 15f
+cw_ir ir 0 15f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 25f
+cw_vcasn vcasn 0 20f
+cw_pdb pdb 0 20f
+cw_fast fast 0 20f
+
+* SENSOR AND LOAD
+csensor in 0 1p
+cload out 0 1p
+
+* Tian's method as in bench/loop.spice: rsrc is the driver side and rfb
+* the load side. T is the return ratio, positive at DC. The tail's
+* headroom is printed from the operating point.
+.control
+op
+let tail_vsd = v(vdd) - v(xbias.tail)
+let tail_vdsat = abs(@m.xbias.xmot0.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin = tail_vsd - tail_vdsat
+echo "tail MOT: Vsd $&tail_vsd V, Vdsat $&tail_vdsat V, margin $&tail_margin V"
+echo "levels: vbl $&v(vbl) rsrc $&v(rsrc) tap $&v(xbias.tap) V"
+ac dec 20 1 10g
+let tv = -v(rsrc)/v(rfb)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1 10g
+let ti = (1 + i(vprobe))/(-i(vprobe))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tphase = 180/pi*cph(t)
+meas ac crossover_hz when tdb=0 fall=1
+meas ac phase_deg find tphase at=crossover_hz
+meas ac dc_gain_db find tdb at=1
+let pm_deg = 180 + phase_deg
+echo "pm_deg = $&pm_deg"
+echo "crossover at $&crossover_hz Hz, loop gain at 1 Hz $&dc_gain_db dB"
+.endc
+.end

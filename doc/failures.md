@@ -114,3 +114,52 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** at the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) the `leakage` bench with 1 nA into `in` gives a one-MIP pulse of 0.18 mV and a peaking time of 0.62 us (`make crossings`, schematic at 8ac7d69). Every other row held at the five crossings.
 - **Cause:** the same as at ss_cold: `vg` sits at the edge of the Ir sink and MR's subthreshold current saturates below 1 nA, so `csa` collapses.
 - **Fix:** open. It goes with the replica's headroom at ss_cold, after which `make crossings` is run again.
+
+## Channel collapses with 1 nA of sensor leakage at ss_cold
+
+- **Failed:** with 1 nA of DC leakage into `in` the one-MIP pulse at ss_cold was 0.18 mV (`leakage` bench, schematic as built). tt took 50 nA and ff_hot 10 nA.
+- **Cause:** MR and the replica had their bodies at vdd, so the replica needed 0.68 V of Vsg at ss_cold and `vg` sat at 0.105 V, at the edge of the Ir sink. MR's chain saturates near UT / RF (about 26 pA), so leakage must pull `vg` about 0.15 V further down, which the sink cannot follow.
+- **Fix:** MR's body is moved to a well at the level of `in`, and MREP, MC and MSW to `csa`, which removes about 0.2 V of back bias. `vg` now sits at 0.27 V at ss_cold with the units below.
+
+## Pulse shortened by MR's well on in
+
+- **Failed:** with MR's body tied straight to `in` (and MREP and MC on `csa`) the peaking time at ff_hot was 0.663 us and the ss_cold MIP 6.17 mV (`signoff sim`, `pulse`-type bench). With the unit lengthened to L8 the tt MIP fell to 5.3 mV. Moving MREP and MC onto `in` as well gave a 1.9 mV MIP.
+- **Cause:** `vg` follows `csa` through the replica and R_f C_f, so MR's gate-to-body capacitance (about 30 fF at L2) and its junctions act as feedback capacitance from `csa` into `in`. An AC run of the channel showed 56 fF of effective feedback at 1 kHz and 0.35 GOhm in the shaping band, against 24 fF and 0.95 GOhm with `vg` held by a large bench capacitor. On `in`, the replica's own gates (about 0.2 pF) coupled `ir` straight into the input.
+- **Fix:** MR sits in its own n-well on net `well`, tied to `in` through five MR units (MWT, about 250 MOhm), so the well follows `in` at DC and is quiet over the pulse. The pulse at 0 nA is back near the figures as built.
+
+## RF 42% low at ff_hot after the body move
+
+- **Failed:** the `reset` bench gave RF -7.7%, +2.1% and -42.3% from N^2 UT / 10 nA at tt, ss_cold and ff_hot with the body move and the L2 unit.
+- **Cause:** with no back bias the lvt unit needs only 41 mV of Vsg at 0.5 nA at ff_hot (1.3 UT). MC then has 15 mV of Vds and leaves saturation, MREP's Vds drops from about 1.8 UT to 0.8 UT, and the replica carries a smaller fraction of the unit's saturation current. MREP and MC already had equal back bias as built, so the shift is not a change of the stack ratio.
+- **Fix:** the unit is W0.42 L8 (Vsg 110 mV at ff_hot). L4 gave -1.5%, +14.2% and -24%. MC is 62 units, which centres the spread: +1.0%, +13.9% and -14.2% (with MWS below). The margin at ss_cold and ff_hot is about 1 point. The longer unit raises ENC at tt from 104.6 to 117.6 e-, so the stretch row at 110 e- is missed (the 160 e- row holds at 136.9 e- at ff_hot), because the chain's distributed capacitance is four times larger.
+
+## Leakage response with MR's well on csa
+
+- **Failed:** with the quiet well tied to `csa` instead of `in`, 1 nA gave a peaking time of 0.60 us at ff_hot and 0.71 us at tt, and 0.67 us at ff_hot even with `vg` held.
+- **Cause:** with the body at `csa`, which sits 0.14 to 0.19 V below `in` under leakage, the units at the `in` end are forward body biased and the chain does not saturate (about 0.4 GOhm in band at 1 nA).
+- **Fix:** the well is tied to `in`.
+
+## vg follows csa within the pulse under leakage
+
+- **Failed:** with the well tied to `in` and 2 pF on `vg` only, 1 nA gave a peaking time of 0.553 us at ff_hot (L8) and 0.663 us (L2).
+- **Cause:** with MR saturated by the leakage its small-signal current is set by `vg` alone (gm = I_L / n UT, near 30 nS at 1 nA), and `vg` followed `csa` with one pole near 30 kHz, so `csa` rang back within 3 us.
+- **Fix:** 2 pF on `ir` and 2 pF on `vg`, which gives two poles. 1 nA now gives 7.66, 6.70 and 8.67 mV with 0.863, 1.007 and 0.743 us at tt, ss_cold and ff_hot.
+
+## One-MIP error after wake above 2%
+
+- **Failed:** with the reset above, the `wake` bench gave MIP errors of 3.31%, 3.11% and 4.23% at tt, ss_cold and ff_hot (the baseline held at 0.94, 1.08 and 0.60 mV). 40 us after release `vg` was still 0.1 V below its final level and `csa` 0.1 V below `in`.
+- **Cause:** `vg` rises by 0.15 to 0.3 V after the wake window, and MR's gate-to-well capacitance (about 0.17 pF at L8) couples that rise into the well, whose charge then flows through MWT into `in`. MR must carry it to `csa`, which acts like a hit of tens of MIPs and holds `csa` low, and with it `vg`. The larger gate capacitance of the L8 replica also slows the replica loop (about 24 us against 9 us as built).
+- **Attempts:** MWS, a switch that ties the well to `csa` until `wake` has ramped up: 3.20%, 1.71% and 2.86%. MWS with the 1 uA window sink removed: 1.94% at ss_cold, 2.88% at ff_hot. Well tied to `csa` throughout: 4.8%, 4.2% and 4.9%. Without the 2 pF on `ir`: 8.0% at tt and 9.2% at ff_hot.
+- **Fix:** open. MWS is kept as the best attempt. The charge that `vg`'s settling couples through MR's gate must be kept away from `in`, or `vg` must reach its level before the well is released.
+
+## Baseline amplifier tail in triode at ss_cold
+
+- **Failed:** the tail MOT, a `vbp` unit W2 L2, had 0.128 V of Vsd against 0.274 V of Vdsat at ss_cold. A first resize to an eighth of the current density (four W4 L2 units on a W4 L2 diode fed with 1 uA) left 0.106 V against 0.108 V, because the lvt pair W8 L2 still needed 0.75 V of Vsg. A pair of W16 L1 then cut the loop gain at ff_hot to 36 dB, because the cascodes MOC held the pair's drains too high.
+- **Cause:** the pair's common mode sits at vdd/2, so the tail keeps only vdd/2 minus the pair's Vsg at 1.71 V.
+- **Fix:** MOT at an eighth of the line's current density, the pair W16 L1 (the old gate area, at a quarter of the current density) and MOC W40 L0.5. The `baseline` bench prints Vsd against Vdsat: 0.416 V / 0.121 V at tt, 0.204 V / 0.108 V at ss_cold and 0.644 V / 0.135 V at ff_hot. The loop gain is 49, 43 and 43 dB, with 86, 87 and 85 degrees of margin.
+
+## Leakage peaking time at ss_cold_rclow
+
+- **Failed:** with the reset above, the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) gives 8.95 mV but 0.643 us with 1 nA into `in` (`signoff sim`, `leakage` bench). Without leakage the peaking time there is 0.731 us.
+- **Cause:** the pulse is already the shortest there, and leakage shortens it by about 12%, as at ff_hot.
+- **Fix:** open.
