@@ -69,16 +69,17 @@ crossings: netlist
 # The picture is committed, so it is remade by hand after a layout change.
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout doc/gaspar_amp.png
+.PHONY: layout doc/gaspar_amp.png doc/gaspar_reset.png
 
 layout:
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaspar_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -5 build/layout/magic.log; exit 1; }
-	@test -s build/layout/gaspar_amp.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+	@for cell in gaspar_amp gaspar_reset; do test -s build/layout/$$cell.gds \
+	  || { echo "magic wrote no $$cell, see build/layout/magic.log"; exit 1; }; done
 
-doc/gaspar_amp.png: layout
-	klayout -zz -r layout/picture.py -rd gds=build/layout/gaspar_amp.gds -rd png=$@
+doc/gaspar_amp.png doc/gaspar_reset.png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/$(@F:.png=.gds) -rd png=$@
 
 # signoff/core.toml reads the drawn cells.
 signoff: layout

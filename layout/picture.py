@@ -1,5 +1,5 @@
 # Writes the picture of a drawn cell for the notes, in the kit's layer colours.
-# `make doc/gaspar_amp.png` runs it on the amplifier.
+# `make doc/gaspar_amp.png` and `make doc/gaspar_reset.png` run it on the two cells.
 import os
 
 import pya

@@ -17,7 +17,7 @@ iset nref 0 5u
 rpd 0 pd 1k
 
 * AMPLIFIER, BIAS AND SHAPER LOAD
-xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast vdd 0 gaspar_bias
+xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
 xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
 xshaper csa sh vbl 0 gaspar_shaper
 csensor in 0 1p

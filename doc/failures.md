@@ -163,3 +163,21 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** with the reset above, the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) gives 8.95 mV but 0.643 us with 1 nA into `in` (`signoff sim`, `leakage` bench). Without leakage the peaking time there is 0.731 us.
 - **Cause:** the pulse is already the shortest there, and leakage shortens it by about 12%, as at ff_hot.
 - **Fix:** open.
+
+## Row-end dummies of the reset array kept by LVS
+
+- **Failed:** LVS of the drawn `gaspar_reset` counted 36 pfet_01v8_lvt classes against 30 in the schematic. The dummies at the row ends had their gates on the well net and both strips on the net of the neighbouring strip.
+- **Cause:** LVS drops a dummy only when all its terminals sit on one net.
+- **Fix:** each dummy has its gate on the net of its strips, so it is off and dropped.
+
+## MIM caps of the reset packed at the capm spacing
+
+- **Failed:** DRC (capm.2b, capm.4, via3.1 and met3.3d among others) with CFLT1, CFLT2, CIR1 and CIR2 placed 0.84 um apart under one shared metal3 sheet.
+- **Cause:** the generator draws the bottom-plate contact column 1.66 um beyond the capm, so it landed on the next cap's capm, and the bottom plates of separate caps must be 1.2 um apart.
+- **Fix:** every cap keeps its own plate, 1.2 um from the next, and drops its bottom plate to the p-tap ring on its own.
+
+## Diffusion too far from a tap in the csa well
+
+- **Failed:** Magic's LU.3 (p-diffusion within 15 um of an n-tap) in the middle rows of the `csa` well, whose only taps were in its ring.
+- **Cause:** ten rows at a 3 um pitch put the middle rows 16 um from the ring.
+- **Fix:** an n-tap line runs in the channel under every fourth row.
