@@ -28,6 +28,8 @@ isignal 0 in_probe PULSE(0 6.4u 1.02m 20p 20p 80p 20u)
 * error at each probe. settle_us is the later of the last time the
 * baseline is more than 3 mV off and the first probe from which every
 * probe is within 2 %, so the MIP part is resolved to the 20 us spacing.
+* A channel with no pulse at the reference probe has not settled within
+* the 1 ms watched, and settle_us is then that 1 ms, a lower bound.
 .control
 save v(out) v(out_probe) v(in) v(xdut.csa) v(xdut.vg)
 tran 50n 2.008m 0 100n
@@ -49,6 +51,12 @@ end
 * MIP PROBES
 let mip_settle = 0
 let probe = 20u
+let mip_error_40 = 100
+if mip_steady < 1m
+  echo "no one-MIP pulse 1 ms after the ramp: not settled within the 1 ms watched"
+  let mip_settle = 1m
+  let probe = 1m
+end
 while probe < 999u
   let start = 1m + probe
   let stop = start + 6u

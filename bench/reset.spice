@@ -17,7 +17,7 @@ rpd 0 pd 1k
 
 * CHANNEL
 xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
-xreset in csa vg ir_reset pd pdb fast vdd 0 gaspar_reset
+xreset in csa vg ir_reset pd pdb fast vbp vdd 0 gaspar_reset
 xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
@@ -37,7 +37,7 @@ csensor in 0 1p
 cload out 0 1p
 
 * RESET UNDER TEST
-xcopy in_copy csa_copy vg_copy ir_copy pd pdb_copy fast_copy vdd 0 gaspar_reset
+xcopy in_copy csa_copy vg_copy ir_copy pd pdb_copy fast_copy vbp vdd 0 gaspar_reset
 vin_copy in_copy 0 DC 1
 vcsa_copy csa_copy 0 DC 1 AC 1
 iir_copy ir_copy 0 DC 10n

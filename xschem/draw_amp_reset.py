@@ -23,14 +23,14 @@ symbol("gaspar_amp", AMP_PORTS)
 
 # RESET
 RESET_PORTS = [("in", "inout"), ("csa", "inout"), ("vg", "inout"), ("ir", "inout"), ("pd", "in"),
-               ("pdb", "in"), ("fast", "in"), ("vdd", "inout"), ("vss", "inout")]
+               ("pdb", "in"), ("fast", "in"), ("vbp", "in"), ("vdd", "inout"), ("vss", "inout")]
 UNITS = 20
-CASCODES = 62
+CASCODES = 85
 TIES = 5
 PIECES = 25
 WAKE_PIECES = 20
 RAMP_UNITS = 4
-UNIT_L = 8
+UNIT_L = 2
 sheet = Sheet(RESET_PORTS)
 sheet.cap("CF", 0, -400, 3.01, 3.01, "in", "csa")
 sheet.text("CF 20 fF, bottom plate (c1, metal3) on csa", 30, -430)
@@ -38,8 +38,8 @@ chain = ["in"] + [f"series{index}" for index in range(1, UNITS)] + ["csa"]
 for index in range(UNITS):
     sheet.mos("pfet", f"MR{index + 1}", 120 * index, -200, 0.42, UNIT_L, 1, chain[index + 1], "vg", chain[index], "well",
               model="pfet_01v8_lvt")
-sheet.text("MR: 20 lvt units W0.42 L8 in series, RF = 400 UT / Ir. L8 keeps the replica's Vsg near 3.5 UT at ff_hot, "
-           "where L2 left 1.3 UT and RF 42% low", 0, -260)
+sheet.text("MR: 20 lvt units W0.42 L2 in series, RF = 400 UT / Ir. L2 keeps the gate-to-well capacitance near 40 fF, "
+           "so the settling of vg after wake puts little charge into in", 0, -260)
 sheet.text("MR sits in its own n-well on net well, which follows in at DC through MWT and stays quiet over the pulse. "
            "A well straight on in made MR's gate and junction capacitance a feedback path once vg follows csa", 0, -290)
 ties = ["in"] + [f"tie{index}" for index in range(1, TIES)] + ["well"]
@@ -49,30 +49,51 @@ for index in range(TIES):
 sheet.text("MWT: 5 MR units from in to the well, about 250 MOhm, so the well corner is near 1 kHz and its DC error "
            "stays below a millivolt", 2600, -260)
 for index in range(UNITS):
-    sheet.mos("pfet", f"MREP{index + 1}", 120 * index, 0, 0.42, UNIT_L, 1, "replica_drain", "ir", "replica", "csa",
+    sheet.mos("pfet", f"MREP{index + 1}", 120 * index, 0, 0.42, UNIT_L, 1, "replica_drain", "irg", "replica", "csa",
               model="pfet_01v8_lvt")
-sheet.text("MREP: 20 of the same unit in parallel, gate on ir, in the csa well so its Vsg matches MR's with no back bias", 0, -60)
+sheet.text("MREP: 20 of the same unit in parallel, gate on irg, in the csa well so its Vsg matches MR's with no back bias", 0, -60)
 for index in range(CASCODES):
-    sheet.mos("pfet", f"MC{index + 1}", 120 * (index % 25), 1000 + 120 * (index // 25), 0.42, UNIT_L, 1, "ir", "ir",
+    sheet.mos("pfet", f"MC{index + 1}", 120 * (index % 25), 1000 + 120 * (index // 25), 0.42, UNIT_L, 1, "ir", "irg",
               "replica_drain", "csa", model="pfet_01v8_lvt")
-sheet.text("MC: 62 more units on ir hold MREP near 2 UT of Vds. The count centres RF between ss_cold and ff_hot", 0, 940)
+sheet.text("MC: 85 more units hold MREP near 2 UT of Vds. Their drains sit on ir, one level shift below their gates, "
+           "so they stay saturated at ff_hot, where the unit needs only 40 mV of Vsg. The count centres RF between "
+           "ss_cold and ff_hot", 0, 940)
 sheet.mos("pfet", "MSW", 0, 200, 4, 1, 1, "replica", "pd", "csa", "csa", model="pfet_01v8_lvt")
 sheet.text("MSW opens with pd high (DR1); lvt with body on csa, so its drop stays near 0.1 mV with csa at 0.8 V (ss_cold)", 60, 170)
 sheet.mos("nfet", "MPD", 400, 200, 0.42, 2, 1, "vg", "pd", "vss", "vss")
 sheet.text("MPD: long L, so its leakage through R_f stays far below Ir", 460, 170)
 sheet.mos("pfet", "MPU", 800, 200, 1, 0.5, 1, "csa", "pdb", "vdd", "vdd")
 sheet.text("MPU pulls csa to vdd in power-down", 860, 170)
-nodes = ["ir"] + [f"filter{index}" for index in range(1, PIECES)] + ["vg"]
+
+# LEVEL SHIFT
+sheet.mos("pfet", "MLX", 0, 1500, 1, 0.5, 1, "tail", "wakeb", "vdd", "vdd")
+sheet.mos("pfet", "MLS", 0, 1650, 2.1, 8, 1, "shift", "vbp", "tail", "vdd")
+sheet.text("MLS: about 1 uA from vbp (a quarter of a vbp unit's W/L), so irg moves CIR and CFLT at up to 0.25 V/us. "
+           "MLX cuts it until wakeb falls", 60, 1620)
+sheet.mos("pfet", "MLA", 300, 1800, 8, 2, 2, "shiftn", "ir", "shift", "shift", model="pfet_01v8_lvt")
+sheet.mos("pfet", "MLB", 600, 1800, 72, 2, 18, "irg", "irg", "shift", "shift", model="pfet_01v8_lvt")
+sheet.text("MLA and MLB share a well on their source and carry equal currents through the mirror MLN1 MLN2. At a density "
+           "ratio of 9 their Vsg differ by 0.118 V at tt, ss_cold and ff_hot, which irg sits above ir", 300, 1740)
+sheet.mos("nfet", "MLN1", 300, 2000, 4, 2, 1, "shiftn", "shiftn", "vss", "vss", model="nfet_01v8_lvt")
+sheet.mos("nfet", "MLN2", 600, 2000, 4, 2, 1, "irg", "shiftn", "vss", "vss", model="nfet_01v8_lvt")
+sheet.text("MLN1 MLN2: lvt, for a low shiftn, which leaves MLA its Vsd when ir nears vss under leakage at ss_cold", 300, 2050)
+sheet.mos("nfet", "MLD", 900, 1800, 0.42, 0.15, 1, "ir", "wakeb", "irg", "vss")
+sheet.text("MLD shorts the shift while wakeb is high, so the replica drives its own gate and settles as fast as an "
+           "unshifted replica; the shift then moves irg by a few mV only", 960, 1770)
+sheet.cap("CIRD", 1200, 1800, 12, 12, "ir", "vss")
+sheet.text("CIRD 0.3 pF on ir: keeps the loop through the shift well damped", 1230, 1770)
+
+nodes = ["irg"] + [f"filter{index}" for index in range(1, PIECES)] + ["vg"]
 for index in range(PIECES):
     sheet.res(f"RFLT{index + 1}", 120 * index, 400, 90, nodes[index], nodes[index + 1], "vss")
 sheet.text("R_f: 25 x L90, 2.5 MOhm (DR2)", 0, 340)
-sheet.mos("nfet", "MFB", 3200, 400, 0.42, 0.15, 1, "ir", "wakeb", "vg", "vss")
-sheet.text("MFB shorts R_f while wakeb is high, so vg follows ir as soon as csa is back", 3260, 370)
+sheet.mos("nfet", "MFB", 3200, 400, 0.42, 0.15, 1, "irg", "wakeb", "vg", "vss")
+sheet.text("MFB shorts R_f while wakeb is high, so vg follows irg as soon as csa is back", 3260, 370)
 for index in range(2):
-    sheet.cap(f"CIR{index + 1}", 120 * index, 550, 22.2, 22.2, "ir", "vss")
+    sheet.cap(f"CIR{index + 1}", 120 * index, 550, 22.2, 22.2, "irg", "vss")
     sheet.cap(f"CFLT{index + 1}", 300 + 120 * index, 550, 22.2, 22.2, "vg", "vss")
-sheet.text("2 pF on ir and 2 pF on vg, each 2 x 1 pF with bottom plates on vss. The split gives vg two poles "
-           "against csa, so with 1 nA of leakage MR does not discharge Cf within the pulse", 30, 500)
+sheet.text("2 pF on irg and 2 pF on vg, each 2 x 1 pF with bottom plates on vss. CIR is the replica's load while MLD "
+           "and MFB are closed; CFLT with R_f keeps vg from following csa within the pulse under leakage", 30, 500)
 
 # WAKE SWITCH
 sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "well", model="pfet_01v8_lvt")

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 180 {}
+B 4 -60 -20 60 200 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=inout}
 T {in} -55 -6 0 0 0.2 0.2 {}
@@ -30,10 +30,13 @@ L 4 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=fast dir=in}
 T {fast} -55 114 0 0 0.2 0.2 {}
 L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
-T {vdd} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vbp dir=in}
+T {vbp} -55 134 0 0 0.2 0.2 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
-T {vss} -55 154 0 0 0.2 0.2 {}
-T {@symname} -55 185 0 0 0.25 0.25 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
+T {vdd} -55 154 0 0 0.2 0.2 {}
+L 4 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
+T {vss} -55 174 0 0 0.2 0.2 {}
+T {@symname} -55 205 0 0 0.25 0.25 {}
 T {@name} -55 -40 0 0 0.25 0.25 {}

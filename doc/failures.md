@@ -150,7 +150,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** with the reset above, the `wake` bench gave MIP errors of 3.31%, 3.11% and 4.23% at tt, ss_cold and ff_hot (the baseline held at 0.94, 1.08 and 0.60 mV). 40 us after release `vg` was still 0.1 V below its final level and `csa` 0.1 V below `in`.
 - **Cause:** `vg` rises by 0.15 to 0.3 V after the wake window, and MR's gate-to-well capacitance (about 0.17 pF at L8) couples that rise into the well, whose charge then flows through MWT into `in`. MR must carry it to `csa`, which acts like a hit of tens of MIPs and holds `csa` low, and with it `vg`. The larger gate capacitance of the L8 replica also slows the replica loop (about 24 us against 9 us as built).
 - **Attempts:** MWS, a switch that ties the well to `csa` until `wake` has ramped up: 3.20%, 1.71% and 2.86%. MWS with the 1 uA window sink removed: 1.94% at ss_cold, 2.88% at ff_hot. Well tied to `csa` throughout: 4.8%, 4.2% and 4.9%. Without the 2 pF on `ir`: 8.0% at tt and 9.2% at ff_hot.
-- **Fix:** open. MWS is kept as the best attempt. The charge that `vg`'s settling couples through MR's gate must be kept away from `in`, or `vg` must reach its level before the well is released.
+- **Fix:** the unit is back at W0.42 L2, which cuts MR's gate-to-well capacitance to about 40 fF, and MC is kept saturated at ff_hot by a level shift (see the entries below, the last one closes this). `wake` gives 0.55 %, 0.54 % and 0.04 % at tt, ss_cold and ff_hot (baseline 0.20, 0.52 and 0.07 mV), `signoff sim` on the schematic, one corner at a time.
 
 ## Baseline amplifier tail in triode at ss_cold
 
@@ -181,3 +181,33 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** Magic's LU.3 (p-diffusion within 15 um of an n-tap) in the middle rows of the `csa` well, whose only taps were in its ring.
 - **Cause:** ten rows at a 3 um pitch put the middle rows 16 um from the ring.
 - **Fix:** an n-tap line runs in the channel under every fourth row.
+
+## Short unit with the replica as built
+
+- **Failed:** with the unit back at W0.42 L2 (MC 55, the wells, MWS and the 2 pF on `ir` and on `vg` kept) RF was -7.8 %, +2.0 % and -42.4 % from N^2 UT / 10 nA at tt, ss_cold and ff_hot (`reset` bench, schematic). `wake` gave 0.58 %, 1.68 % and 0.002 %, and 1 nA of leakage 8.01, 6.92 and 8.87 mV at 0.907, 1.063 and 0.755 us.
+- **Cause:** as in "RF 42% low at ff_hot after the body move": MC's drain is its gate, so its Vds is its Vsg, about 15 mV at ff_hot.
+- **Fix:** a level shift puts the gates of MREP and MC above MC's drain. With an ideal 0.1 V shift and MC 75 the spread was -1.4 %, +8.5 % and -15.1 %, and ss_cold still took 2 nA, because `vg` at 1 nA (0.156 V) leaves the sink just above vss.
+
+## Level shift from a follower on its own source and sink
+
+- **Failed:** a pfet follower from `ir` into a diode fed by a `vbp` source and drained by a `vbn` sink gave 128, 104 and 77 mV at ss_cold, tt and ff_hot, the wrong way round. With the sink built of four nfet_01v8 W0.42 L20 in series the operating point failed at ss_cold (gmin and source stepping both fail); W0.42 L8 units converge.
+- **Cause:** the two currents come from different mirrors, so their ratio, and with it the shift, moves over the corners, and the follower alone would shift by its own Vsg (0.53 V at ss_cold). The L20 failure was not traced further.
+- **Fix:** a pair MLA MLB on one tail with an nfet mirror, so both carry the same current and the shift is the difference of their Vsg at a density ratio of 9 (0.118 V at tt, ss_cold and ff_hot).
+
+## Wake with the level shift in the replica loop
+
+- **Failed:** with the pair on a 1 uA tail, CIR on `ir` and MC 85, `wake` gave 2.38 % at ss_cold and 1.96 % at ff_hot, with RF at +10.6 %, +0.7 % and -12.3 %; with a 40 nA tail, 27.9 % at tt.
+- **Cause:** while MFB holds CFLT on `irg`, `irg` lags `ir`, so the replica charges `ir` up towards `csa` (1.30 V at ff_hot against 1.17 V at rest) and only Ir (10.5 nA into 2 pF) brings it back.
+- **Fix:** during the wake hold MLX cuts the tail and MLD shorts `irg` to `ir`, so the replica drives its own gate, as an unshifted one does, with CIR on `irg`; 0.3 pF (CIRD) stays on `ir` to damp the loop through the shift. When `wakeb` falls the shift takes over and `irg` moves by a few mV. On the schematic (`signoff sim`, one corner at a time) RF is +0.7 %, +10.6 % and -12.4 % at tt, ss_cold and ff_hot, `wake` 0.55 %, 0.54 % and 0.04 %, 1 nA of leakage 8.02, 7.00 and 9.23 mV at 0.903, 1.075 and 0.771 us (largest leakage 20, 1 and 10 nA), and ENC 110.5, 99.4 and 128.8 e-, so the stretch row at 110 e- is missed by 0.5 e- at tt. Ten MIPs with 1 nA of leakage overshoot once at tt, by about 20 % of the excursion of `csa`, before they settle within 30 us; the L8 design settled there without overshoot. Over 30 mismatch samples at tt RF spans -5.9 % to +20.9 % (sigma 6.7 %), with 4 samples outside 15 %.
+
+## Leakage peaking time at ss_cold_rclow with the short unit
+
+- **Failed:** with the reset above, 1 nA into `in` at ss_cold_rclow (ss, 1.71 V, -20 C, passives low) gives 9.49 mV at 0.679 us (`signoff sim`, `leakage` bench, schematic). Without leakage the peaking time there is 0.707 us. At ff_hot_rchigh the figures are 6.84 mV at 1.199 us, and 7.04 mV at 1.267 us without leakage.
+- **Cause:** as before, leakage shortens the shortest pulse by about 4 %.
+- **Fix:** open.
+
+## Power-up with pd low does not settle at tt
+
+- **Failed:** the `powerup` bench gives no figure at tt, because the reference MIP 1 ms after the ramp is 0 mV, and 120 us at ss_cold and 52 us at ff_hot (schematic). The schematic at 7981603 gives 920 us at tt on the same bench.
+- **Cause:** with the window never opened, `csa` stays at vdd and the replica holds `vg` near 1.54 V, so MR is off and `in` (0.82 V at the end of the ramp) creeps up at about 0.13 mV/us.
+- **Fix:** none in the circuit. `pd` must be held high while the supply ramps (DR20), and the bench must print a figure when the channel has not settled by its reference MIP.
