@@ -13,7 +13,7 @@ MAIN_BENCHES := pulse noise loop openloop reset sleep
 all: benches
 
 # MAIN BENCHES AT TYPICAL
-benches: netlist
+benches: netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 	  $(SIGNOFF) sim signoff/gaspar.toml $$bench --corner tt || exit 1; \
 	done
@@ -55,7 +55,7 @@ CROSSING_BENCHES = $(filter wake powerup,$(call entries,bench,signoff/gaspar.tom
   $(filter-out wake powerup trim,$(call entries,bench,signoff/gaspar.toml))
 CROSSING_CORNERS = $(call entries,corner,bench/crossings.toml)
 
-crossings: netlist
+crossings: netlist layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo $$bench $$corner; done; done | xargs -P 2 -L 1 sh -c \

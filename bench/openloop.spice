@@ -16,7 +16,7 @@ xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vd
 xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
 xshaper csa sh vbl 0 gaspar_shaper
 csensor in 0 1p
-ccsa csa 0 15f
+ccsa csa 0 10f
 
 * DC FEEDBACK AND AC DRIVE
 lfeedback csa in 1G

@@ -22,8 +22,8 @@ xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
 vir ir_reset ir 0
-cw_in in 0 10f
-cw_csa csa 0 15f
+cw_in in 0 5f
+cw_csa csa 0 10f
 cw_sh sh 0 10f
 cw_out out 0 10f
 cw_vbl vbl 0 15f

@@ -175,3 +175,111 @@ coverage is still to come. Figures are from the schematic.
        ``ir`` sink during the window.
      - ``wake`` bench at every corner; ``sleep`` bench for the added
        devices in power-down.
+
+Second review
+-------------
+
+The channel as built was reviewed again by a reviewer who had no part in
+it, with short runs on the schematic: every bench at the five crossings,
+30 mismatch samples of ``pulse``, ``loop`` and ``reset``, power-on with
+``pd`` low, large charges and sensor leakage. The findings and what now
+covers each are below. Figures quoted in the fixes are from the
+schematic unless the row says otherwise; the README gives the CI figures
+with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR19
+     - serious
+     - 1 nA of DC leakage into ``in`` at ss_cold: ``vg`` sat 0.105 V
+       above vss at the edge of the Ir sink, so MR saturated and the
+       MIP fell to 0.18 mV.
+     - MR's body moved off vdd into its own well on net ``well``, tied
+       to ``in`` through five MR units (MWT); MREP, MC and MSW in a well
+       on ``csa``. With no back bias the lvt unit is too leaky at
+       ff_hot for MC to stay saturated, so the gates of MREP and MC sit
+       on ``irg``, 0.12 V above MC's drains on ``ir``, set by a matched
+       pair MLA MLB at a density ratio of 9. 2 pF on ``irg`` and 2 pF on
+       ``vg`` keep ``vg`` from following ``csa`` within a pulse under
+       leakage. The steps and the attempts that failed are in
+       ``doc/failures.md``.
+     - ``leakage`` bench, own rows ``leakage_mip`` and
+       ``leakage_peaking`` at every corner, and ``leakage_taken``
+       printed. At the crossing ss_cold_rclow the peaking time with
+       1 nA is 0.679 us (``doc/crossings.md``), which is listed as
+       open.
+   * - DR20
+     - serious
+     - Power-on with ``pd`` held low: the wake window never opens, and
+       the channel settles 100 to 300 us after a 1 ms supply ramp. With
+       the reset above it does not settle at all at tt within 1 ms,
+       since ``csa`` stays at vdd and the replica holds MR off.
+     - No circuit change. ``pd`` must be held high while the supply
+       ramps, which the README and the datasheet state; releasing
+       ``pd`` then wakes the channel within 40 us. A power-on trigger
+       would have to detect the end of the ramp, not a level, and was
+       not built.
+     - ``powerup`` bench, printed row ``powerup_settle`` at every
+       corner (1000 us means not settled within the 1 ms watched);
+       ``wake`` bench for the rule.
+   * - DR21
+     - serious
+     - A 1 mV step on vdd with a 100 ns edge gives about 1.6 MIP at
+       ``out``, because M1's source is on vdd and the sensor returns to
+       vss.
+     - No limit covers it. The charge is printed at every corner and
+       the datasheet states the supply noise the channel tolerates. A
+       quiet supply pin for M1 is an architecture change for later.
+     - ``supply`` bench, printed row ``supply_charge``.
+   * - DR22
+     - serious in use
+     - After 80,000 e- the baseline is 5.9 mV off 40 us later (15.2 mV
+       at ss_cold), since MR saturates and ``vg`` follows ``csa``.
+     - Recovery time printed by the charge sweep; a large-signal
+       discharge path waits for a later architecture.
+     - ``make charge-sweep``, to come with the model.
+   * - DR23
+     - minor
+     - The baseline amplifier's tail MOT had 0.128 V of Vsd against
+       0.274 V of Vdsat at ss_cold, leaving 48 dB of loop gain.
+     - MOT is four W4 L2 units at an eighth of the ``vbp`` line's
+       current density on a diode of its own, the pair is W16 L1 and
+       its cascodes W40 L0.5. Vsd against Vdsat is 0.204 V against
+       0.108 V at ss_cold.
+     - ``baseline`` bench, which prints the tail's Vsd and Vdsat at
+       every corner.
+   * - DR24
+     - minor
+     - The baseline amplifier is a feedback amplifier and no bench
+       showed its stability.
+     - The follower replica's source and the pair's gate are the pins
+       ``rsrc`` and ``rfb`` of ``gaspar_bias``, joined in
+       ``netlist/gaspar.spice``, so the loop can be broken there.
+     - ``baseline`` bench (Tian probe between the two pins), locked row
+       ``baseline_stability`` at every corner.
+   * - DR25
+     - minor
+     - The ``reset`` bench held ``in`` equal to ``csa`` with ideal
+       sources, and over 30 mismatch samples RF spread from -10.7 % to
+       +23.0 %.
+     - RF is measured on a copy of the reset set to the channel's own
+       levels of ``in``, ``csa`` and Ir, with the test on ``csa`` and
+       ``vg`` held as in a pulse.
+     - ``reset`` bench, own rows ``reset_tracking`` (nominal, every
+       corner) and ``reset_spread`` (sigma of 30 samples, printed).
+   * - DR26
+     - minor
+     - The crossings ran through a runner of our own that restated the
+       kit's corner set-up, and ``xschem/xschemrc`` failed with ``PDK``
+       unset.
+     - ``bench/crossings.toml`` includes ``signoff/gaspar.toml`` and
+       adds the five crossings, run by ``signoff sim``; the runner is
+       gone, and ``PDK`` defaults to sky130A.
+     - ``make crossings``, recorded in ``doc/crossings.md``.

@@ -414,11 +414,11 @@ proc unitrows {prefix strips gates ring x0 y0 l perrow pitch xl xr order {rise {
 }
 
 # GASPAR_RESET
-# One array of the MR, MWT, MREP and MC units in two wells: `well` above
-# (MWT and MR, with MWK and MWS over them) and `csa` below (MC, MREP in the
-# middle, then MSW). The vdd well, the nfets and the resistors follow, with
-# the MIM caps over the resistors and rows. Nets leave the blocks on metal2
-# to metal1 trunks on either side.
+# One row of the MWT and MR units in the `well` well, with MWK and MWS over
+# it, then the MC, MREP and MC units and MSW in the `csa` well. The vdd well,
+# the level shift, the nfets and the resistors follow, with the MIM caps over
+# the resistors and rows. Nets leave the blocks on metal2 to metal1 trunks on
+# either side.
 proc draw_gaspar_reset {} {
     global trunk taps
     set trunk [dict create]
@@ -427,11 +427,11 @@ proc draw_gaspar_reset {} {
     load gaspar_reset
 
     # SIZES
-    set unitl 8.0          ;# L of the MR, MWT, MREP and MC unit (W 0.42)
+    set unitl 2.0          ;# L of the MR, MWT, MREP and MC unit (W 0.42)
     set nr 20              ;# MR units, in to csa
     set nwt 5              ;# MWT units, in to well
     set nrep 20            ;# MREP units in parallel
-    set nc 62              ;# MC units in parallel
+    set nc 85              ;# MC units in parallel
     set switchl 0.5        ;# MWK and MWS
     set mswwidth 4.0       ;# MSW
     set mswl 1.0
@@ -440,17 +440,28 @@ proc draw_gaspar_reset {} {
     set nwc 4              ;# MWC units, L 20
     set wcl 20.0
     set mwil 4.0           ;# MWI
+    set mlxw 1.0           ;# MLX
+    set mlxl 0.5
+    set mlsw 2.1           ;# MLS
+    set mlsl 8.0
+    set pairw 4.0          ;# finger of MLA (2) and MLB (18)
+    set pairl 2.0
+    set nla 2
+    set nlb 18
+    set mlnw 1.0           ;# finger of MLN1 and MLN2, four each
+    set mlnl 2.0
     set mpdl 2.0           ;# MPD
-    set mfbl 0.15          ;# MFB
+    set mfbl 0.15          ;# MFB and MLD
     set mwdl 0.15          ;# MWD
     set mwjl 4.0           ;# MWJ
     set resl 90.0          ;# res_high_po_0p35 unit
-    set nflt 25            ;# RFLT units, ir to vg
+    set nflt 25            ;# RFLT units, irg to vg
     set nwk 20             ;# RWK units, wakemid to csa
     set cfside 3.01        ;# CF
     set capside 22.2       ;# CIR, CFLT and CWK
-    set perrow 9           ;# active units in a row of the array
-    set rowpitch 2.6
+    set cirdside 12.0      ;# CIRD
+    set perrow 38          ;# active units in a row of the array
+    set rowpitch 3.0
 
     # Outline: the rings of every block share their sides
     set pitch [expr {$unitl + 0.29}]
@@ -462,14 +473,15 @@ proc draw_gaspar_reset {} {
     set x0 [expr {($width - $rowwidth) / 2.0}]
     set xla [expr {$x0 - 1.2}]
     set xra [expr {$x0 + $rowwidth + 1.2}]
-    foreach {net offset} {vg 1.9 wakemid 2.6} {
+    foreach {net offset} {vg 1.9 wakemid 2.6 vbp 3.3} {
         dict set trunk $net [expr {$xl - $offset}]
     }
-    foreach {net offset} {csa 1.9 wake 2.6 replica 3.3 replica_drain 4.0 ir 4.7 pd 5.4 wakeb 6.1 pdb 6.8 fast 7.5} {
+    foreach {net offset} {csa 1.9 wake 2.6 replica 3.3 replica_drain 4.0 ir 4.7 irg 5.4 pd 6.1 wakeb 6.8 pdb 7.5 fast 8.2 shiftn 8.9} {
         dict set trunk $net [expr {$xr + $offset}]
     }
 
-    # Well `well`: MWT and MR in series from in, one chain of strips
+    # Well `well`: MWT and MR in series from in, one chain of strips, in a
+    # ring no wider than the chain
     if {$nwt >= $perrow} {error "in must fall in the first row"}
     set strips {}
     set gates {}
@@ -486,11 +498,12 @@ proc draw_gaspar_reset {} {
         if {$k > 0} {lappend gates vg}
     }
     set yt 2.0
-    set ya [unitrows MA $strips $gates well $x0 0.0 $unitl $perrow $rowpitch $xla $xra {vg} {in}]
+    set xwr [expr {$x0 + (min($nwt + $nr, $perrow) + 2) * $pitch + 1.2}]
+    set ya [unitrows MA $strips $gates well $x0 0.0 $unitl $perrow $rowpitch $xla $xwr {vg} {in}]
     set atop [expr {$yt + 1.2}]
     set abottom [expr {$ya - 2.3}]
-    rect nwell [expr {$xla - 0.385}] [expr {$abottom - 0.385}] [expr {$xra + 0.385}] [expr {$atop + 0.385}]
-    ring nsd nsc $xla $abottom $xra $atop
+    rect nwell [expr {$xla - 0.385}] [expr {$abottom - 0.385}] [expr {$xwr + 0.385}] [expr {$atop + 0.385}]
+    ring nsd nsc $xla $abottom $xwr $atop
 
     # MWK (wakemid to in) and MWS (well to csa) above the in strip, gates on wake
     set xin [expr {$x0 + ($nwt + 1) * $pitch}]
@@ -520,7 +533,7 @@ proc draw_gaspar_reset {} {
     pin in m4 [expr {$xin - 0.2}] [expr {$ycf - 0.2}] [expr {$xin + 0.2}] [expr {$ycf + 0.2}]
 
     # Well `csa`: MC, MREP in the middle, MC; strips alternate between
-    # replica_drain and ir (MC) or replica (MREP)
+    # replica_drain and ir (MC) or replica (MREP), every gate on irg
     if {$nrep % 2} {error "MREP must have an even count to end on replica_drain"}
     set left [expr {$nc / 2}]
     set strips {}
@@ -533,21 +546,26 @@ proc draw_gaspar_reset {} {
     for {set k 1} {$k <= $nc - $left} {incr k} {
         lappend strips [expr {$k % 2 ? "ir" : "replica_drain"}]
     }
-    set gates [lrepeat [expr {$nc + $nrep}] ir]
+    set gates [lrepeat [expr {$nc + $nrep}] irg]
     set y0 [expr {$ya - 5.5}]
-    set yb [unitrows MB $strips $gates csa $x0 $y0 $unitl $perrow $rowpitch $xla $xra {ir replica_drain replica}]
+    set yb [unitrows MB $strips $gates csa $x0 $y0 $unitl $perrow $rowpitch $xla $xra {irg ir replica_drain replica}]
 
-    # MSW at the right end of the last row, in fingers of the row's height
+    # MSW at the right end of the last row, in fingers of the row's height.
+    # Its csa strips drop straight to the ring, which saves the well a bus.
     set strips {}
     for {set k 0} {$k <= $mswf} {incr k} {
-        lappend strips [expr {$k % 2 ? "replica" : "csa"}]
+        lappend strips [expr {$k % 2 ? "replica" : ""}]
     }
     set xsw [expr {$xra - 1.3 - $mswf * ($mswl + 0.29)}]
     set used [expr {(($nc + $nrep - 1) % $perrow + 3) * $pitch}]
     if {$x0 + $used + 1.5 > $xsw} {error "MSW does not fit beside the last row"}
-    fingers MSW pfet_01v8_lvt $xsw $yb [expr {$mswwidth / $mswf}] $mswl $strips [lrepeat $mswf pd] csa $xla $xra [expr {$yb - 0.85}] {ir replica_drain replica pd csa}
+    fingers MSW pfet_01v8_lvt $xsw $yb [expr {$mswwidth / $mswf}] $mswl $strips [lrepeat $mswf pd] csa $xla $xra [expr {$yb - 0.85}] {irg ir replica_drain replica pd}
     set btop [expr {$y0 + 1.1}]
     set bbottom [expr {$yb - 3.3}]
+    for {set k 0} {$k <= $mswf} {incr k 2} {
+        set x [expr {$xsw + $k * ($mswl + 0.29)}]
+        wire m1 0.23 $x [expr {$yb - 0.18}] $x $bbottom
+    }
     rect nwell [expr {$xla - 0.385}] [expr {$bbottom - 0.385}] [expr {$xra + 0.385}] [expr {$btop + 0.385}]
     ring nsd nsc $xla $bbottom $xra $btop
     wire m1 0.33 $xra $btop [dict get $trunk csa] $btop
@@ -570,21 +588,71 @@ proc draw_gaspar_reset {} {
     ring nsd nsc $xl $vbottom $xr $vtop
     pin vdd m1 [expr {$xl - 0.165}] [expr {$yv - 0.5}] [expr {$xl + 0.165}] [expr {$yv + 0.5}]
 
-    # Substrate: nfets on top, then the resistors, in one p-tap ring on vss
-    set ptop [expr {$vbottom - 1.6}]
-    set yn [expr {$ptop - 1.1}]
-    set order {vg pd ir wakeb wake fast vss}
+    # Level shift: MLX and MLS in a small vdd well on the left, strapped to
+    # the one above, and the pair in the `shift` well beside it. The pair is
+    # one row of fingers with MLA's two in the middle on one shiftn strip and
+    # a dummy at each end, so both have their centroid at the row's centre.
+    set stop [expr {$vbottom - 2.1}]
+    set ys [expr {$stop - 2.9}]
+    set bus [expr {$ys - 0.18 - $pairw / 2.0 - 0.46}]
+    set sbottom [expr {$bus - 0.46 * 4 - 0.6}]
+    set x [expr {$xl + 1.2}]
+    set xls [expr {$x + $mlxl + 0.29 + 1.5}]
+    set xvr [expr {$xls + $mlsl + 0.29 + 1.2}]
+    set order {shift tail vdd vbp wakeb}
+    fingers MLX pfet_01v8 $x $ys $mlxw $mlxl {vdd tail} {wakeb} vdd $xl $xvr $bus $order
+    fingers MLS pfet_01v8 $xls $ys $mlsw $mlsl {tail shift} {vbp} vdd $xl $xvr $bus $order
+    wire m2 0.3 [expr {$x + $mlxl + 0.29}] [expr {$bus - 0.46}] $xls [expr {$bus - 0.46}]
+    rect nwell [expr {$xl - 0.385}] [expr {$sbottom - 0.385}] [expr {$xvr + 0.385}] [expr {$stop + 0.385}]
+    ring nsd nsc $xl $sbottom $xvr $stop
+    wire m1 0.33 $xl $stop $xl $vbottom
+
+    set nfing [expr {$nla + $nlb}]
+    if {$nla != 2 || $nfing % 4} {error "MLA must be two fingers at the centre of the pair"}
+    set strips {}
+    set gates {}
+    for {set k 0} {$k <= $nfing} {incr k} {
+        if {$k % 2} {
+            lappend strips shift
+        } else {
+            lappend strips [expr {$k == $nfing / 2 ? "shiftn" : "irg"}]
+        }
+        if {$k < $nfing} {
+            lappend gates [expr {abs(2 * $k + 1 - $nfing) == 1 ? "ir" : "irg"}]
+        }
+    }
+    set strips [list irg {*}$strips irg]
+    set gates [list irg {*}$gates irg]
+    set xsl [expr {$xvr + 2.1}]
+    set xsr [expr {$xsl + 2.4 + ($nfing + 2) * ($pairl + 0.29)}]
+    fingers MLB pfet_01v8_lvt [expr {$xsl + 1.2}] $ys $pairw $pairl $strips $gates shift $xsl $xsr $bus {shift irg shiftn ir}
+    set x [expr {$xls + $mlsl + 0.29}]
+    wire m2 0.3 $x $bus $xsl $bus
+    via1 $xsl $bus
+    rect nwell [expr {$xsl - 0.385}] [expr {$sbottom - 0.385}] [expr {$xsr + 0.385}] [expr {$stop + 0.385}]
+    ring nsd nsc $xsl $sbottom $xsr $stop
+
+    # Substrate: nfets on top, then the resistors, in one p-tap ring on vss.
+    # MLN1 and MLN2 are interleaved ABBAABBA on shared vss strips.
+    set ptop [expr {$sbottom - 1.6}]
+    set yn [expr {$ptop - 1.4}]
+    set order {vg pd irg ir wakeb wake fast shiftn vss}
     set bus [expr {$yn - 1.0}]
     set x [expr {$xl + 1.2}]
     fingers MPD nfet_01v8 $x $yn 0.42 $mpdl {vss vg} {pd} vss $xl $xr $bus $order
     set x [expr {$x + $mpdl + 0.29 + 1.5}]
-    fingers MFB nfet_01v8 $x $yn 0.42 $mfbl {vg ir} {wakeb} vss $xl $xr $bus $order
+    fingers MFB nfet_01v8 $x $yn 0.42 $mfbl {vg irg} {wakeb} vss $xl $xr $bus $order
+    set x [expr {$x + $mfbl + 0.29 + 1.5}]
+    fingers MLD nfet_01v8 $x $yn 0.42 $mfbl {irg ir} {wakeb} vss $xl $xr $bus $order
+    set xird [expr {$x + $mfbl + 0.29 + 1.0}]
     set x [expr {$x + $mfbl + 0.29 + 1.5}]
     fingers MWD nfet_01v8 $x $yn 0.42 $mwdl {vss wake} {fast} vss $xl $xr $bus $order
     set x [expr {$x + $mwdl + 0.29 + 1.5}]
     fingers MWJ nfet_01v8 $x $yn 0.42 $mwjl {vss wakeb} {wake} vss $xl $xr $bus $order
+    set x [expr {$x + $mwjl + 0.29 + 1.5}]
+    fingers MLN nfet_01v8_lvt $x $yn $mlnw $mlnl {shiftn vss irg vss shiftn vss irg vss shiftn} [lrepeat 8 shiftn] vss $xl $xr $bus $order
 
-    # RFLT from ir to vg, then RWK from wakemid to csa; each chain starts on
+    # RFLT from irg to vg, then RWK from wakemid to csa; each chain starts on
     # the side that brings its far end out next to the trunk of its net
     set count [expr {$nflt + $nwk}]
     set half [expr {($count - 1) * 0.415 + 0.635}]
@@ -592,7 +660,7 @@ proc draw_gaspar_reset {} {
     set xc [expr {$width / 2.0}]
     resistors R $xc $yr $resl $count
     set row 0
-    foreach {n start end endside} [list $nflt ir vg -1 $nwk wakemid csa 1] {
+    foreach {n start end endside} [list $nflt irg vg -1 $nwk wakemid csa 1] {
         set side [expr {$n % 2 ? -$endside : $endside}]
         for {set k 0} {$k < $n} {incr k} {
             set y [expr {$yr + (($count - 1) / 2.0 - $row) * 0.83}]
@@ -630,7 +698,7 @@ proc draw_gaspar_reset {} {
         lappend places $x
         set x [expr {$x + $plate + 1.2}]
     }
-    foreach {net x1 x2} [list vg [dict get $trunk vg] [lindex $places 1] ir [lindex $places 2] [dict get $trunk ir]] {
+    foreach {net x1 x2} [list vg [dict get $trunk vg] [lindex $places 1] irg [lindex $places 2] [dict get $trunk irg]] {
         wire m4 0.4 $x1 $yrail $x2 $yrail
         stack [dict get $trunk $net] $yrail
         tap $net $yrail
@@ -649,7 +717,20 @@ proc draw_gaspar_reset {} {
     via2 [expr {$xw - $s / 2.0 - 0.6}] $ptop
     via1 [expr {$xw - $s / 2.0 - 0.6}] $ptop
 
-    trunks [expr {$pbottom - 0.6}] {csa vg ir pd pdb fast}
+    # CIRD over the nfets, its bottom plate dropped to the top of the p-tap
+    # ring. Its top plate leaves upwards on metal4, clear of CWK, to the ir trunk.
+    set s $cirdside
+    set xd [expr {$xird + 1.63 + $s / 2.0}]
+    set yd [expr {$ptop + $s / 2.0 + 2.0}]
+    mim CIRD $xd $ptop $s
+    wire m4 0.4 $xd $ptop $xd $yd
+    wire m4 0.4 $xd $yd [dict get $trunk ir] $yd
+    stack [dict get $trunk ir] $yd
+    tap ir $yd
+    via2 [expr {$xd + $s / 2.0 + 0.6}] $ptop
+    via1 [expr {$xd + $s / 2.0 + 0.6}] $ptop
+
+    trunks [expr {$pbottom - 0.6}] {csa vg ir pd pdb fast vbp}
 }
 
 # CELLS

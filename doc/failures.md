@@ -211,3 +211,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** the `powerup` bench gives no figure at tt, because the reference MIP 1 ms after the ramp is 0 mV, and 120 us at ss_cold and 52 us at ff_hot (schematic). The schematic at 7981603 gives 920 us at tt on the same bench.
 - **Cause:** with the window never opened, `csa` stays at vdd and the replica holds `vg` near 1.54 V, so MR is off and `in` (0.82 V at the end of the ramp) creeps up at about 0.13 mV/us.
 - **Fix:** none in the circuit. `pd` must be held high while the supply ramps (DR20), and the bench must print a figure when the channel has not settled by its reference MIP.
+
+## CIRD top plate dropped onto a bus of the nfet row
+
+- **Failed:** the first drawing of the short-unit reset failed DRC on metal2 spacing (m2.2 in KLayout, met2.2 in Magic) at the via stack that brought the top plate of CIRD down onto the `ir` bus of MLD (`signoff run signoff/core.toml --only drc,lvs,pex`).
+- **Cause:** the metal2 pad of a via2 is 0.37 um wide, so on a bus with its neighbours 0.46 um away it leaves 0.125 um to each of them.
+- **Fix:** the top plate leaves upwards on metal4, above CWK, and drops to metal2 at the `ir` trunk, where no bus runs beside it.
