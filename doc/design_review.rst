@@ -206,10 +206,12 @@ with the core extracted.
        on ``csa``. With no back bias the lvt unit is too leaky at
        ff_hot for MC to stay saturated, so the gates of MREP and MC sit
        on ``irg``, 0.12 V above MC's drains on ``ir``, set by a matched
-       pair MLA MLB at a density ratio of 9. 2 pF on ``irg`` and 2 pF on
-       ``vg`` keep ``vg`` from following ``csa`` within a pulse under
-       leakage. The steps and the attempts that failed are in
-       ``doc/failures.md``.
+       pair MLA MLB at a density ratio of 9. 2 pF on ``vg`` keeps ``vg``
+       from following ``csa`` within a pulse under leakage. The steps
+       and the attempts that failed are in ``doc/failures.md``, with the
+       later repair of the wake on the extracted core (the shift runs
+       whenever ``pd`` is low, and MWK and MWS sit in a well on
+       ``csa``).
      - ``leakage`` bench, own rows ``leakage_mip`` and
        ``leakage_peaking`` at every corner, and ``leakage_taken``
        printed. At the crossing ss_cold_rclow the peaking time with

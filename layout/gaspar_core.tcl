@@ -458,7 +458,7 @@ proc draw_gaspar_reset {} {
     set nflt 25            ;# RFLT units, irg to vg
     set nwk 20             ;# RWK units, wakemid to csa
     set cfside 3.01        ;# CF
-    set capside 22.2       ;# CIR, CFLT and CWK
+    set capside 22.2       ;# CFLT and CWK
     set cirdside 12.0      ;# CIRD
     set perrow 38          ;# active units in a row of the array
     set rowpitch 3.0
@@ -500,24 +500,40 @@ proc draw_gaspar_reset {} {
     set yt 2.0
     set xwr [expr {$x0 + (min($nwt + $nr, $perrow) + 2) * $pitch + 1.2}]
     set ya [unitrows MA $strips $gates well $x0 0.0 $unitl $perrow $rowpitch $xla $xwr {vg} {in}]
-    set atop [expr {$yt + 1.2}]
+    set atop 1.5
     set abottom [expr {$ya - 2.3}]
     rect nwell [expr {$xla - 0.385}] [expr {$abottom - 0.385}] [expr {$xwr + 0.385}] [expr {$atop + 0.385}]
     ring nsd nsc $xla $abottom $xwr $atop
 
-    # MWK (wakemid to in) and MWS (well to csa) above the in strip, gates on wake
+    # MWK (wakemid to in) and MWS (well to csa) above the ring, in a small
+    # well of their own on csa. The wake ramp then couples into csa, which
+    # the amplifier holds, and not into in or the quiet well.
     set xin [expr {$x0 + ($nwt + 1) * $pitch}]
-    device MWK pfet_01v8_lvt [expr {$xin - 1.5}] $yt w 0.42 l $switchl
-    device MWS pfet_01v8_lvt [expr {$xin + 1.5}] $yt w 0.42 l $switchl
-    via1 [expr {$xin - 1.105}] $yt
-    wire m2 0.3 [expr {$xin - 1.105}] $yt $xin $yt
-    link wakemid [expr {$xin - 1.895}] $yt
-    via1 [expr {$xin + 1.105}] $yt
-    wire m2 0.3 [expr {$xin + 1.105}] $yt [expr {$xin + 1.105}] $atop
+    set ysw 5.0
+    set xs1 [expr {$xin - 3.0}]
+    set xs2 [expr {$xin + 3.0}]
+    set ys1 [expr {$atop + 2.1}]
+    set ys2 [expr {$ysw + 1.3}]
+    device MWK pfet_01v8_lvt [expr {$xin - 1.5}] $ysw w 0.42 l $switchl
+    device MWS pfet_01v8_lvt [expr {$xin + 1.5}] $ysw w 0.42 l $switchl
+    rect nwell [expr {$xs1 - 0.385}] [expr {$ys1 - 0.385}] [expr {$xs2 + 0.385}] [expr {$ys2 + 0.385}]
+    ring nsd nsc $xs1 $ys1 $xs2 $ys2
+    via1 [expr {$xin - 1.105}] $ysw
+    wire m2 0.3 [expr {$xin - 1.105}] $ysw $xin $ysw
+    link wakemid [expr {$xin - 1.895}] $ysw
+    via1 [expr {$xin + 1.105}] $ysw
+    wire m2 0.3 [expr {$xin + 1.105}] $ysw [expr {$xin + 1.105}] $atop
     via1 [expr {$xin + 1.105}] $atop
-    link csa [expr {$xin + 1.895}] $yt
-    wire m1 0.23 [expr {$xin - 1.5}] [expr {$yt - 0.53}] [expr {$xin + 2.6}] [expr {$yt - 0.53}]
-    link wake [expr {$xin + 2.6}] [expr {$yt - 0.53}]
+    link csa [expr {$xin + 1.895}] $ysw
+    via1 $xs2 $ysw
+    wire m1 0.23 [expr {$xin - 1.5}] [expr {$ysw - 0.53}] [expr {$xin + 2.3}] [expr {$ysw - 0.53}]
+    set xwake [expr {$xin + 2.3}]
+    set ywake [expr {$ys2 + 0.8}]
+    wire m1 0.23 $xwake [expr {$ysw - 0.53}] $xwake [expr {$ysw + 0.75}]
+    via1 $xwake [expr {$ysw + 0.75}]
+    wire m2 0.3 $xwake [expr {$ysw + 0.75}] $xwake $ywake
+    wire m2 0.3 $xwake $ywake [dict get $trunk wake] $ywake
+    tap wake $ywake
 
     # CF above the in strip: top plate on in, bottom plate on csa
     set ycf [expr {$yt + 2.9}]
@@ -599,8 +615,8 @@ proc draw_gaspar_reset {} {
     set x [expr {$xl + 1.2}]
     set xls [expr {$x + $mlxl + 0.29 + 1.5}]
     set xvr [expr {$xls + $mlsl + 0.29 + 1.2}]
-    set order {shift tail vdd vbp wakeb}
-    fingers MLX pfet_01v8 $x $ys $mlxw $mlxl {vdd tail} {wakeb} vdd $xl $xvr $bus $order
+    set order {shift tail vdd vbp pd}
+    fingers MLX pfet_01v8 $x $ys $mlxw $mlxl {vdd tail} {pd} vdd $xl $xvr $bus $order
     fingers MLS pfet_01v8 $xls $ys $mlsw $mlsl {tail shift} {vbp} vdd $xl $xvr $bus $order
     wire m2 0.3 [expr {$x + $mlxl + 0.29}] [expr {$bus - 0.46}] $xls [expr {$bus - 0.46}]
     rect nwell [expr {$xl - 0.385}] [expr {$sbottom - 0.385}] [expr {$xvr + 0.385}] [expr {$stop + 0.385}]
@@ -643,7 +659,7 @@ proc draw_gaspar_reset {} {
     set x [expr {$x + $mpdl + 0.29 + 1.5}]
     fingers MFB nfet_01v8 $x $yn 0.42 $mfbl {vg irg} {wakeb} vss $xl $xr $bus $order
     set x [expr {$x + $mfbl + 0.29 + 1.5}]
-    fingers MLD nfet_01v8 $x $yn 0.42 $mfbl {irg ir} {wakeb} vss $xl $xr $bus $order
+    fingers MLD nfet_01v8 $x $yn 0.42 $mfbl {irg ir} {pd} vss $xl $xr $bus $order
     set xird [expr {$x + $mfbl + 0.29 + 1.0}]
     set x [expr {$x + $mfbl + 0.29 + 1.5}]
     fingers MWD nfet_01v8 $x $yn 0.42 $mwdl {vss wake} {fast} vss $xl $xr $bus $order
@@ -679,17 +695,17 @@ proc draw_gaspar_reset {} {
     ring psd psc $xl $pbottom $xr $ptop
     pin vss m1 [expr {$xl - 0.165}] [expr {$yn - 0.5}] [expr {$xl + 0.165}] [expr {$yn + 0.5}]
 
-    # MIM caps over the resistors, CFLT1 and 2 on the left and CIR1 and 2 on
-    # the right, each bottom plate dropped to the ring below it. The top
-    # plates reach their trunks through metal4 rails under the caps, far
-    # enough below them for the metal3 of the via stacks.
+    # CFLT1 and 2 over the left of the resistors, each bottom plate dropped
+    # to the ring below it. The top plates reach the vg trunk through a
+    # metal4 rail under the caps, far enough below them for the metal3 of
+    # the via stacks.
     set s $capside
     set plate [expr {$s + 1.86}]
     set yc [expr {$pbottom + 2.2 + $s / 2.0}]
     set yrail [expr {$pbottom + 0.4}]
     set x [expr {($xl - 2.75 + $xr + 7.65 - 4 * $plate - 3.6) / 2.0 + 0.2 + $s / 2.0}]
     set places {}
-    foreach name {CFLT1 CFLT2 CIR1 CIR2} {
+    foreach name {CFLT1 CFLT2} {
         mim $name $x $yc $s
         rect m4 [expr {$x - 1.0}] $yrail [expr {$x + 1.0}] [expr {$yc - $s / 2.0 + 0.5}]
         rect m3 [expr {$x - 0.5}] [expr {$pbottom - 0.2}] [expr {$x + 0.5}] $yc
@@ -698,13 +714,13 @@ proc draw_gaspar_reset {} {
         lappend places $x
         set x [expr {$x + $plate + 1.2}]
     }
-    foreach {net x1 x2} [list vg [dict get $trunk vg] [lindex $places 1] irg [lindex $places 2] [dict get $trunk irg]] {
+    foreach {net x1 x2} [list vg [dict get $trunk vg] [lindex $places 1]] {
         wire m4 0.4 $x1 $yrail $x2 $yrail
         stack [dict get $trunk $net] $yrail
         tap $net $yrail
     }
 
-    # CWK over CIR2, mirrored so that its top plate reaches the wake trunk;
+    # CWK over the right of the resistors, mirrored so that its top plate reaches the wake trunk;
     # its bottom plate drops to the top of the p-tap ring
     set yw [expr {$yc + $s + 1.6}]
     set xw [expr {$xr + 1.0 - $s / 2.0}]

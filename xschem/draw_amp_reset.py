@@ -66,10 +66,10 @@ sheet.mos("pfet", "MPU", 800, 200, 1, 0.5, 1, "csa", "pdb", "vdd", "vdd")
 sheet.text("MPU pulls csa to vdd in power-down", 860, 170)
 
 # LEVEL SHIFT
-sheet.mos("pfet", "MLX", 0, 1500, 1, 0.5, 1, "tail", "wakeb", "vdd", "vdd")
+sheet.mos("pfet", "MLX", 0, 1500, 1, 0.5, 1, "tail", "pd", "vdd", "vdd")
 sheet.mos("pfet", "MLS", 0, 1650, 2.1, 8, 1, "shift", "vbp", "tail", "vdd")
-sheet.text("MLS: about 1 uA from vbp (a quarter of a vbp unit's W/L), so irg moves CIR and CFLT at up to 0.25 V/us. "
-           "MLX cuts it until wakeb falls", 60, 1620)
+sheet.text("MLS: about 1 uA from vbp (a quarter of a vbp unit's W/L), so irg moves CFLT at up to 0.5 V/us. "
+           "MLX cuts it in power-down only. A shift started at the end of the wake window overshot irg by 0.25 V", 60, 1620)
 sheet.mos("pfet", "MLA", 300, 1800, 8, 2, 2, "shiftn", "ir", "shift", "shift", model="pfet_01v8_lvt")
 sheet.mos("pfet", "MLB", 600, 1800, 72, 2, 18, "irg", "irg", "shift", "shift", model="pfet_01v8_lvt")
 sheet.text("MLA and MLB share a well on their source and carry equal currents through the mirror MLN1 MLN2. At a density "
@@ -77,9 +77,8 @@ sheet.text("MLA and MLB share a well on their source and carry equal currents th
 sheet.mos("nfet", "MLN1", 300, 2000, 4, 2, 1, "shiftn", "shiftn", "vss", "vss", model="nfet_01v8_lvt")
 sheet.mos("nfet", "MLN2", 600, 2000, 4, 2, 1, "irg", "shiftn", "vss", "vss", model="nfet_01v8_lvt")
 sheet.text("MLN1 MLN2: lvt, for a low shiftn, which leaves MLA its Vsd when ir nears vss under leakage at ss_cold", 300, 2050)
-sheet.mos("nfet", "MLD", 900, 1800, 0.42, 0.15, 1, "ir", "wakeb", "irg", "vss")
-sheet.text("MLD shorts the shift while wakeb is high, so the replica drives its own gate and settles as fast as an "
-           "unshifted replica; the shift then moves irg by a few mV only", 960, 1770)
+sheet.mos("nfet", "MLD", 900, 1800, 0.42, 0.15, 1, "ir", "pd", "irg", "vss")
+sheet.text("MLD holds ir with irg at vss in power-down, so the loop starts from the same state at every wake", 960, 1770)
 sheet.cap("CIRD", 1200, 1800, 12, 12, "ir", "vss")
 sheet.text("CIRD 0.3 pF on ir: keeps the loop through the shift well damped", 1230, 1770)
 
@@ -90,22 +89,23 @@ sheet.text("R_f: 25 x L90, 2.5 MOhm (DR2)", 0, 340)
 sheet.mos("nfet", "MFB", 3200, 400, 0.42, 0.15, 1, "irg", "wakeb", "vg", "vss")
 sheet.text("MFB shorts R_f while wakeb is high, so vg follows irg as soon as csa is back", 3260, 370)
 for index in range(2):
-    sheet.cap(f"CIR{index + 1}", 120 * index, 550, 22.2, 22.2, "irg", "vss")
     sheet.cap(f"CFLT{index + 1}", 300 + 120 * index, 550, 22.2, 22.2, "vg", "vss")
-sheet.text("2 pF on irg and 2 pF on vg, each 2 x 1 pF with bottom plates on vss. CIR is the replica's load while MLD "
-           "and MFB are closed; CFLT with R_f keeps vg from following csa within the pulse under leakage", 30, 500)
+sheet.text("CFLT: 2 pF on vg, 2 x 1 pF with bottom plates on vss. With R_f it keeps vg from following csa within the "
+           "pulse under leakage. irg has no capacitor of its own, so the replica settles the hold within the wake window", 30, 500)
 
 # WAKE SWITCH
-sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "well", model="pfet_01v8_lvt")
-sheet.text("MWK closes in to csa through RWK until wake has ramped up; it shares MR's well, so it stays on with in at 0.8 V (ss_cold)", 60, 770)
+sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "csa", model="pfet_01v8_lvt")
+sheet.text("MWK closes in to csa through RWK until wake has ramped up; lvt with its body on csa, so it stays on with in at 0.8 V (ss_cold)", 60, 770)
 nodes = ["wakemid"] + [f"wakeres{index}" for index in range(1, WAKE_PIECES)] + ["csa"]
 for index in range(WAKE_PIECES):
     sheet.res(f"RWK{index + 1}", 300 + 120 * index, 800, 90, nodes[index], nodes[index + 1], "vss")
 sheet.text("RWK: 20 x L90, 2 MOhm: in slews to its level within about 3 us, and with MR off the loop keeps 78 deg at ff_hot (DR3)", 300, 740)
 
-sheet.mos("pfet", "MWS", 2600, 800, 0.42, 0.5, 1, "well", "wake", "csa", "well", model="pfet_01v8_lvt")
+sheet.mos("pfet", "MWS", 2600, 800, 0.42, 0.5, 1, "well", "wake", "csa", "csa", model="pfet_01v8_lvt")
 sheet.text("MWS ties the MR well to csa until wake has ramped up, so the charge that vg's rise couples through "
            "MR's gate into the well goes to csa and not to in", 2660, 770)
+sheet.text("MWK and MWS sit in a well of their own on csa. With their bodies on the MR well, the gate-to-body charge of "
+           "the wake ramp (about 2 fC after they open) reached in through MWT", 2660, 700)
 
 # WAKE RAMP
 stack = ["vdd"] + [f"ramp{index}" for index in range(1, RAMP_UNITS)] + ["wake"]

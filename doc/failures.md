@@ -217,3 +217,16 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** the first drawing of the short-unit reset failed DRC on metal2 spacing (m2.2 in KLayout, met2.2 in Magic) at the via stack that brought the top plate of CIRD down onto the `ir` bus of MLD (`signoff run signoff/core.toml --only drc,lvs,pex`).
 - **Cause:** the metal2 pad of a via2 is 0.37 um wide, so on a bus with its neighbours 0.46 um away it leaves 0.125 um to each of them.
 - **Fix:** the top plate leaves upwards on metal4, above CWK, and drops to metal2 at the `ir` trunk, where no bus runs beside it.
+
+## Logic bench model misread by Icarus
+
+- **Failed:** the first logic bench reported `sdo` mismatches on every few bits with the correct `gaspar_cfg` (iverilog -g2012 and vvp, Icarus 13).
+- **Cause:** the reference model was a class, and Icarus 13 reads a bit-select of a class property (`shift[3]`) as bit 0, so the model's `sdo` was wrong.
+- **Fix:** the reference model is a module of its own (`cfg_model` in `bench/logic/gaspar_cfg_tb.sv`), which gives 0 failures on the RTL and still catches the planted `sdo` fault.
+
+## Wake at ss_cold with the core extracted
+
+- **Failed:** with `gaspar_amp` and `gaspar_reset` extracted (capacitance only), `wake` at ss_cold gave 10.3 % and 3.41 mV (CI's `signoff run signoff/gaspar.toml`), against 0.54 % and 0.52 mV on the schematic.
+- **Cause:** three charges reached `in` after MWK had opened, and MR, saturated at about Ir / N^2 (30 pA) for large signals, takes them off `Cf` only over hundreds of us. First, the hold ended too low: after `fast` falls the replica settles CIR, CFLT and CIRD (4.3 pF) at a gm of 0.34 uS (13 us), so `vg` was still 50 to 70 mV short of its final level when the window closed. Second, the level shift started from a cut tail when `wakeb` fell and overshot `irg` by 0.13 V on the schematic and 0.25 V extracted. Third, the wake ramp coupled into the MR well through the bodies of MWK and MWS and 2.35 fF of their wiring (extraction), about 2 fC over the end of the ramp, which MWT then passed into `in`.
+- **Attempts:** CIR removed: 0.91 % on the schematic, 4.95 % extracted. A second ramp for MWK and MWS started by `wakeb`: 1.56 % on the schematic (2.57 % with CIR kept). The gate wire of MWK and MWS rerouted out of the well: 5.0 % extracted (the coupling stayed at 2.35 fF). Regular-Vt MWK and MWS: 1.14 %, but `csa` fell to 0.04 V in the window. MWS removed: 0.27 % at ss_cold and 3.43 % at tt, because the well then comes down from vdd only through MWT.
+- **Fix:** CIR is gone, so the hold settles on CFLT and CIRD alone. The shift runs whenever `pd` is low (MLX and MLD on `pd`), so there is no start-up transient at the end of the window. MWK and MWS sit in a well of their own on `csa`, so the ramp couples into `csa`, which the amplifier holds. Extracted, `wake` gives 0.11 %, 0.60 % and 0.35 % at ss_cold, tt and ff_hot, with the baseline within 0.10, 0.12 and 0.23 mV (`signoff sim signoff/gaspar.toml wake`, one corner at a time).
