@@ -46,19 +46,32 @@ plots:
 	$(PYTHON) -m gaspar.plots build/signoff/gaspar/spec/noise/tt doc/pulse_noise_tt.png \
 	  --label "schematic, tt, from build/signoff/gaspar (signoff run signoff/gaspar.toml)"
 
+# CONFIGURATION LOGIC
+.PHONY: logic
+
+logic:
+	$(PYTHON) bench/logic/run.py
+
+# Stock OpenROAD flow on sky130hd, outputs in build/flow
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 # CROSSINGS OUTSIDE CI
-# Every bench but trim at each corner of bench/crossings.toml, one bench and
-# one corner a call, two at a time, longest first. The figures collect in
+# Every transistor bench but trim and model at each corner of bench/crossings.toml, one bench and
+# one corner a call, CROSSING_JOBS at a time, longest first. The figures collect in
 # build/crossings/results.txt and the table in build/crossings/table.md.
 entries = $(shell awk '/^\[\[$(1)\]\]/ {entry = 1} entry && /^name/ {gsub(/"/, "", $$3); print $$3; entry = 0}' $(2))
 CROSSING_BENCHES = $(filter wake powerup,$(call entries,bench,signoff/gaspar.toml)) \
-  $(filter-out wake powerup trim,$(call entries,bench,signoff/gaspar.toml))
+  $(filter-out wake powerup trim model logic flow,$(call entries,bench,signoff/gaspar.toml))
 CROSSING_CORNERS = $(call entries,corner,bench/crossings.toml)
+CROSSING_JOBS ?= 2
 
 crossings: netlist layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo $$bench $$corner; done; done | xargs -P 2 -L 1 sh -c \
+	  echo $$bench $$corner; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
 	  '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
 	  > build/crossings/$$0.$$1.txt 2>&1; echo "exit $$? of $$0 at $$1" | tee -a build/crossings/$$0.$$1.txt'
 	@cat build/crossings/*.txt > build/crossings/results.txt

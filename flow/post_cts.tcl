@@ -1,0 +1,10 @@
+# Port delays move to the mean clock arrival once the tree exists, so the
+# SDC is read again before the timing repair that CTS skipped.
+set ::clock_tree_built 1
+read_sdc $::env(GASPAR_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -81,9 +81,34 @@ The benches feed the channel as a chip would: the sensor is 1 pF with a 6.4 uA, 
 
 ## Configuration logic
 
-The trim code will be held by `gaspar_cfg`, which is not built yet. Its rules are fixed now:
+The trim code is held by `gaspar_cfg` (`rtl/gaspar_cfg.sv`), a serial register of nine flip-flops whose `trim[3:0]` drive the channel's `trim3` .. `trim0`.
 
-- A 4-bit shift register takes `sdi` MSB first on the rising edge of `sclk`.
-- The trim register loads on the rising edge of `ld`, with `sclk` idle, so `trim[3:0]` never shows a partial code. Setup and hold of `ld` against the last `sclk` edge will be given with the block.
-- `sdo` comes from a flip-flop on the falling edge of `sclk`, which gives the next block in a daisy chain half a period of hold margin against clock skew.
-- `rst_n`, asserted and released with `sclk` idle, sets the trim register to 1000b and clears the shift register, so no output is unknown after reset.
+- A 4-bit shift register takes `sdi` MSB first on the rising edge of `sclk`, which runs at 10 MHz and idles low.
+- The trim register copies the shift register on the rising edge of `ld`, with `sclk` idle, so `trim[3:0]` never shows a partial code.
+- `sdo` comes from a flip-flop on the falling edge of `sclk`, which gives the next block in a daisy chain half a period of hold margin against clock skew. In a chain the code of the last block is sent first, and one `ld` loads every block.
+- `rst_n`, asserted and released with `sclk` idle, sets the trim register to 1000b and clears the shift register and `sdo`, so no output is unknown after reset.
+
+| pin | direction | function |
+|---|---|---|
+| `rst_n` | in | asynchronous reset, active low |
+| `sclk` | in | serial clock, 10 MHz, idle low |
+| `sdi` | in | serial data, MSB first |
+| `ld` | in | loads the trim register on its rising edge |
+| `sdo` | out | serial data to the next block, changes on the falling edge of `sclk` |
+| `trim[3:0]` | out | trim code, 1000b after reset |
+
+`ld` is timed against the rising edges of `sclk`. Both figures apply at each block's own pins, so in a chain they must hold for every block's `sclk`:
+
+| parameter | from | to | min |
+|---|---|---|---|
+| `ld` setup | last rising `sclk` edge | `ld` rising | 50 ns |
+| `ld` hold | `ld` rising | next rising `sclk` edge | 50 ns |
+
+The logic bench (`bench/logic/`, `make logic`) runs the RTL in Icarus against a reference model of its own: the reset, the load of 0101 at the minimum setup and hold, 1000 random codes with random setup, hold and `ld` width, and two chained blocks with the second `sclk` 1, 5, 20 and 40 ns late. It prints `failures` and `reset_unknowns`, both 0 in `signoff sim` of the `logic` bench. The planted fault `tests/faults/sdo_on_rising_edge.patch` takes `sdo` from the rising edge, and the chained runs catch it.
+
+`make flow` (`flow/run.sh`) takes `gaspar_cfg` through the stock OpenROAD flow on the sky130hd platform, from synthesis to detailed routing, on a 40 x 40 um die in build/flow. `sclk` is constrained at 100 ns. `ld` is a second clock with the same period and phase and no clock group of its own, so the shift register is timed into the trim register with a full period of setup and a hold check at coincident edges, which is stricter than the load timing above. Port delays are 20% of the period from the mean clock arrival, and 5% derates apply early and late to cells and nets. The flow repairs at the slow and fast corners together (ss_100C_1v60 and ff_n40C_1v95, which bracket the channel's supply and temperature range). OpenSTA then times each corner of the routed layout in a session of its own, with the parasitics that OpenRCX extracts using the platform's rules, which are nominal at both corners. The run of `signoff sim signoff/gaspar.toml flow` gave the following figures from the routed layout, with 0 violations after detailed routing:
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| ss_100C_1v60 | 28.761 ns | 0.655 ns |
+| ff_n40C_1v95 | 29.581 ns | 0.198 ns |
