@@ -455,7 +455,7 @@ proc draw_gaspar_reset {} {
     set mwdl 0.15          ;# MWD
     set mwjl 4.0           ;# MWJ
     set resl 90.0          ;# res_high_po_0p35 unit
-    set nflt 25            ;# RFLT units, irg to vg
+    set nflt 50            ;# RFLT units, irg to vg
     set nwk 20             ;# RWK units, wakemid to csa
     set cfside 3.01        ;# CF
     set capside 22.2       ;# CFLT and CWK
@@ -720,9 +720,10 @@ proc draw_gaspar_reset {} {
         tap $net $yrail
     }
 
-    # CWK over the right of the resistors, mirrored so that its top plate reaches the wake trunk;
+    # CWK over the right of the resistors, as high as the p-tap ring allows,
+    # mirrored so that its top plate reaches the wake trunk;
     # its bottom plate drops to the top of the p-tap ring
-    set yw [expr {$yc + $s + 1.6}]
+    set yw [expr {max($yc + $s + 1.6, $ptop - $s / 2.0 + 1.0)}]
     set xw [expr {$xr + 1.0 - $s / 2.0}]
     if {abs($yw - $ptop) > $s / 2.0} {error "CWK must lie over the top of the p-tap ring"}
     mim CWK $xw $yw $s 1

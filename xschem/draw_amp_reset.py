@@ -27,7 +27,7 @@ RESET_PORTS = [("in", "inout"), ("csa", "inout"), ("vg", "inout"), ("ir", "inout
 UNITS = 20
 CASCODES = 85
 TIES = 5
-PIECES = 25
+PIECES = 50
 WAKE_PIECES = 20
 RAMP_UNITS = 4
 UNIT_L = 2
@@ -84,8 +84,9 @@ sheet.text("CIRD 0.3 pF on ir: keeps the loop through the shift well damped", 12
 
 nodes = ["irg"] + [f"filter{index}" for index in range(1, PIECES)] + ["vg"]
 for index in range(PIECES):
-    sheet.res(f"RFLT{index + 1}", 120 * index, 400, 90, nodes[index], nodes[index + 1], "vss")
-sheet.text("R_f: 25 x L90, 2.5 MOhm (DR2)", 0, 340)
+    x = 120 * index if index < 25 else 3400 + 120 * (index - 25)
+    sheet.res(f"RFLT{index + 1}", x, 400, 90, nodes[index], nodes[index + 1], "vss")
+sheet.text("R_f: 50 x L90, 5 MOhm (DR2). With 2 pF on vg it keeps vg from following irg, and irg from following csa through the gates of MREP and MC, within a pulse", 0, 340)
 sheet.mos("nfet", "MFB", 3200, 400, 0.42, 0.15, 1, "irg", "wakeb", "vg", "vss")
 sheet.text("MFB shorts R_f while wakeb is high, so vg follows irg as soon as csa is back", 3260, 370)
 for index in range(2):

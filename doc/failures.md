@@ -203,8 +203,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Leakage peaking time at ss_cold_rclow with the short unit
 
 - **Failed:** with the reset above, 1 nA into `in` at ss_cold_rclow (ss, 1.71 V, -20 C, passives low) gives 9.49 mV at 0.679 us (`signoff sim`, `leakage` bench, schematic). Without leakage the peaking time there is 0.707 us. At ff_hot_rchigh the figures are 6.84 mV at 1.199 us, and 7.04 mV at 1.267 us without leakage.
-- **Cause:** as before, leakage shortens the shortest pulse by about 4 %.
-- **Fix:** open.
+- **Cause:** as before, leakage shortens the shortest pulse by about 4 %. With the core extracted and the wake repair below, the shortening grew to 15 % (0.619 us against 0.731 us without leakage, `make crossings`), because `irg` now carries no capacitor of its own and follows `csa` through the gate capacitance of MREP and MC (and 67 fF of wiring), so `vg` follows further within the pulse.
+- **Attempts:** on the schematic at ss_cold_rclow, 2 pF back on `irg`: 0.679 us, but `wake` at tt rose to 1.89 %. CFLT doubled to 4 pF: 0.687 us. R_f doubled to 5 MOhm: 0.687 us on the schematic and 0.627 us extracted (`signoff sim bench/crossings.toml leakage --corner ss_cold_rclow`). R_f stays at 5 MOhm, which moves the extracted peaking time with 1 nA at ff_hot from 0.715 us to 0.727 us.
+- **Fix:** open. The row at the crossing stays listed with its best figure, 0.627 us extracted.
 
 ## Power-up with pd low does not settle at tt
 
