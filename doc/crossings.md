@@ -1,6 +1,6 @@
 # Crossings
 
-CI runs every bench at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. The specification's ranges also allow them to move apart, so we run every bench but `trim` at five crossings outside CI:
+CI runs every bench at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. The specification's ranges also allow them to move apart, so we run every transistor bench but `trim` at five crossings outside CI:
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -10,43 +10,37 @@ CI runs every bench at tt, ss_cold and ff_hot, where process, supply, temperatur
 | tt_cold | tt | 1.8 V | -20 C | typical |
 | tt_hot | tt | 1.8 V | 85 C | typical |
 
-`bench/crossings.toml` includes `signoff/gaspar.toml` and adds these corners, so the kit is set up exactly as in CI. `make crossings` calls `signoff sim` once for each bench and corner, two at a time and without mismatch samples, and collects what each call prints in `build/crossings/results.txt`. The table below is generated from that file by `python3 doc/crossings.py build/crossings/results.txt`, which `make crossings` writes to `build/crossings/table.md`.
+`bench/crossings.toml` includes `signoff/gaspar.toml` and adds these corners, so the kit is set up exactly as in CI and `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only), with the other three leaves as schematics. `make crossings` calls `signoff sim` once for each bench and corner, without mismatch samples, and collects what each call prints in `build/crossings/results.txt`. The table below is generated from that file by `python3 doc/crossings.py build/crossings/results.txt`, which `make crossings` writes to `build/crossings/table.md`. The `model`, `logic` and `flow` benches are left out, since the model follows the transistor benches and the logic has no analog corner.
 
 ## Results
 
-The figures come from the schematic (the five leaves as committed at 8ac7d69), from `make crossings` run on 2026-12-24. The run took 9.5 minutes on two cores.
+The figures come from the extracted `gaspar_amp` and `gaspar_reset` and the schematics of the other leaves at f16ac1d, from `make crossings CROSSING_JOBS=4` run on 2026-12-24, which took about 25 minutes. The `wake` runs at four of the crossings found no layout in that run, because the layout was rebuilt while they started, so those four were run again by the same `signoff sim` command and their output replaced in `build/crossings/`.
 
 | row | limit | ff_hot_lowv | ff_hot_rchigh | ss_cold_rclow | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|
-| enc | at most 160 e- | 123.7 | 120.4 | 93.03 | 92.45 | 118.7 |
-| enc_typical | at most 110 e-, at tt only | 123.7 | 120.4 | 93.03 | 92.45 | 118.7 |
-| gain | at least 60 dB | 68.02 | 68.14 | 76.73 | 76.43 | 69.89 |
-| phase_margin | at least 55 deg | 118.9 | 108.4 | 113.5 | 107.4 | 112.5 |
-| mip_typical | 6 to 12 mV, at tt only | 9.464 | 7.076 | 9.86 | 8.432 | 8.206 |
-| mip | 5 to 14 mV | 9.464 | 7.076 | 9.86 | 8.432 | 8.206 |
-| peaking_time | 0.7 to 1.3 us | 0.8147 | 1.283 | 0.7107 | 0.9227 | 1.003 |
-| wake_baseline | at most 3 mV | 0.2931 | 0.1119 | 0.2726 | 0.0393 | 0.1557 |
-| wake_mip | at most 2 % | 0.07713 | 0.192 | 0.1693 | 0.2347 | 0.1364 |
-| power | at most 360 uW, at tt only | 152.8 | 172.8 | 144.5 | 156.7 | 161.8 |
-| sleep_current | at most 1 uA | 0.1696 | 0.2259 | 0.0003429 | 0.000417 | 0.03215 |
-| reset_tracking | -15 to 15 % | -13.28 | -13.55 | 11.52 | 7.995 | -10.54 |
-| leakage_mip | 5 to 14 mV | 9.39 | 6.955 | **0.1832 missed** | 8.28 | 8.105 |
-| leakage_peaking | 0.7 to 1.3 us | 0.7827 | 1.207 | **0.6187 missed** | 0.8787 | 0.9587 |
-| leakage_taken | printed, nA | 10 | 100 | 0 | 10 | 100 |
-| powerup_settle | printed, us | 120 | 160 | 220 | 60 | 180 |
-| supply_charge | printed, e- | -6376 | -6481 | -6389 | -6432 | -6440 |
-
-- `baseline` at ff_hot_lowv did not run (exit 2): SIGNOFF ERROR: deck of bench baseline: there is no file bench/baseline.spice
-- `baseline` at ff_hot_rchigh did not run (exit 2): SIGNOFF ERROR: deck of bench baseline: there is no file bench/baseline.spice
-- `baseline` at ss_cold_rclow did not run (exit 2): SIGNOFF ERROR: deck of bench baseline: there is no file bench/baseline.spice
-- `baseline` at tt_cold did not run (exit 2): SIGNOFF ERROR: deck of bench baseline: there is no file bench/baseline.spice
-- `baseline` at tt_hot did not run (exit 2): SIGNOFF ERROR: deck of bench baseline: there is no file bench/baseline.spice
+| enc | at most 160 e- | 132.2 | 132.1 | 99.82 | 101 | 128 |
+| enc_typical | at most 110 e-, at tt only | 132.2 | 132.1 | 99.82 | 101 | 128 |
+| gain | at least 60 dB | 67.98 | 68.1 | 76.71 | 76.41 | 69.87 |
+| phase_margin | at least 55 deg | 113.2 | 108.6 | 110.6 | 107.9 | 110.5 |
+| baseline_stability | at least 55 deg | 85.49 | 86.57 | 85.7 | 85.98 | 85.76 |
+| mip_typical | 6 to 12 mV, at tt only | 8.422 | 6.505 | 8.755 | 7.653 | 7.467 |
+| mip | 5 to 14 mV | 8.422 | 6.505 | 8.755 | 7.653 | 7.467 |
+| peaking_time | 0.7 to 1.3 us | 0.8547 | 1.291 | 0.7347 | 0.9387 | 1.027 |
+| wake_baseline | at most 3 mV | 0.2813 | 0.0037 | 0.1007 | 0.0823 | 0.094 |
+| wake_mip | at most 2 % | 0.3162 | 0.7073 | 0.1074 | 1.309 | 0.9133 |
+| power | at most 360 uW, at tt only | 156.3 | 176.8 | 149.8 | 160.9 | 165.7 |
+| sleep_current | at most 1 uA | 0.1838 | 0.2409 | 0.0004708 | 0.0005572 | 0.03333 |
+| reset_tracking | -15 to 15 % | -12.51 | -13.27 | 10.41 | 8.613 | -9.726 |
+| leakage_mip | 5 to 14 mV | 7.44 | 5.67 | 7.609 | 6.603 | 6.51 |
+| leakage_peaking | 0.7 to 1.3 us | 0.7347 | 1.099 | **0.6267 missed** | 0.7947 | 0.8747 |
+| leakage_taken | printed, nA | 1 | 2 | 0 | 10 | 5 |
+| powerup_settle | printed, us | 120 | 140 | 180 | 340 | 200 |
+| supply_charge | printed, e- | -6472 | -6542 | -6463 | -6500 | -6498 |
 
 ## Reading the table
 
 - With `--corner`, signoff judges every row at the corner given, including the rows that the specification states at tt alone (`enc_typical`, `mip_typical`, `power`). These are printed here and not judged.
-- The leakage rows fail at ss_cold_rclow. With 1 nA of DC leakage into `in`, `csa` collapses and the one-MIP pulse is 0.18 mV. The replica has too little headroom at ss, -20 C, as at ss_cold. The channel takes no leakage at all at this crossing and 10 nA at ff_hot_lowv and tt_cold.
-- The `baseline` bench (stability of the baseline amplifier) was not written at the time of the run, so the `baseline_stability` row was not measured at any crossing.
-- The thinnest margins of the rows that hold are the peaking times at ff_hot_rchigh (1.283 us, 1.3 % below the limit) and ss_cold_rclow (0.711 us, 1.5 % above it), and the reset tracking at ff_hot_rchigh (-13.55 % against 15 %).
-- `powerup_settle` is the time after a 1 ms supply ramp with `pd` held low until the baseline stays within 3 mV and one MIP within 2 % of steady state. It is resolved to the 20 us spacing of the MIP probes. The channel needs 60 to 220 us here, against 40 us after a release of `pd`, so `pd` must be held high while the supply ramps unless a power-on trigger opens the wake window.
-- `supply_charge` is the charge at `in` that a +1 mV step on the channel's `vdd` gives, about 1.6 MIP. Its sign is negative because the pulse has the opposite polarity to the signal.
+- Every row of the specification holds at every crossing.
+- The project's own row `leakage_peaking` fails at ss_cold_rclow: with 1 nA of DC leakage into `in` the peaking time is 0.627 us against 0.735 us without leakage. Leakage shortens the pulse most where the pulse is already shortest, and `vg` follows `csa` within the pulse through the gate capacitance of the replica. The attempts to mend it are in `doc/failures.md`, and the case stays listed in `signoff/pending`.
+- The thinnest margins of the rows that hold are the peaking time at ff_hot_rchigh (1.291 us, 0.7 % below the limit), the reset tracking at ff_hot_rchigh (-13.27 % against 15 %) and the peaking time with 1 nA of leakage at ff_hot_lowv (0.735 us).
+- The channel takes 1 nA of leakage at ff_hot_lowv, 2 nA at ff_hot_rchigh, 5 nA at tt_hot and 10 nA at tt_cold, and none at ss_cold_rclow.
