@@ -41,10 +41,12 @@ pytest:
 signoff: netlist
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# Datasheet plot from the noise bench of the last sign-off run at tt
+# Datasheet plots from the noise and wake benches of the last sign-off run
+PLOT_RUN ?= build/signoff/gaspar/spec
+PLOT_LABEL ?= extracted gaspar_amp and gaspar_reset, from $(PLOT_RUN) (signoff run signoff/gaspar.toml)
+
 plots:
-	$(PYTHON) -m gaspar.plots build/signoff/gaspar/spec/noise/tt doc/pulse_noise_tt.png \
-	  --label "schematic, tt, from build/signoff/gaspar (signoff run signoff/gaspar.toml)"
+	$(PYTHON) -m gaspar.plots $(PLOT_RUN) doc --label "$(PLOT_LABEL)"
 
 # CONFIGURATION LOGIC
 .PHONY: logic
@@ -77,6 +79,41 @@ crossings: netlist layout
 	@cat build/crossings/*.txt > build/crossings/results.txt
 	$(PYTHON) doc/crossings.py build/crossings/results.txt > build/crossings/table.md
 	@cat build/crossings/table.md
+
+# LONG RECORDS OF THE MODEL
+# Outside CI. Each runs its steps with signoff sim on bench/model/records.toml,
+# two at a time, and writes doc/NAME.md and doc/NAME.png from what they left,
+# with the result of every step, failures too.
+RECORDS := bench/model/records.toml
+RECORD_STEP = ($(SIGNOFF) sim $(RECORDS) $(1) --out build/records/$(2) > build/records/$(2).txt 2>&1; \
+  echo "\`signoff sim $(RECORDS) $(1)\`: exit $$?, log build/records/$(2).txt" > build/records/$(2).status)
+
+.PHONY: charge-sweep enc-cin trim-yield
+
+charge-sweep: netlist layout
+	@mkdir -p build/records && rm -rf build/records/charge_sweep.*
+	@$(call RECORD_STEP,charge_sweep --corner tt -j 1 --samples 0,charge_sweep.tt) & \
+	  $(call RECORD_STEP,charge_sweep --corner ss_cold -j 1 --samples 0,charge_sweep.ss_cold); wait
+	$(PYTHON) -m gaspar.records report charge-sweep --command "make charge-sweep" \
+	  $(foreach corner,tt ss_cold,--run build/records/charge_sweep.$(corner)/spec/charge_sweep/$(corner) \
+	  --status build/records/charge_sweep.$(corner).status)
+
+enc-cin: netlist layout
+	@mkdir -p build/records && rm -rf build/records/enc_cin.*
+	@$(call RECORD_STEP,enc_cin --corner tt -j 1 --samples 0,enc_cin.tt) & \
+	  $(call RECORD_STEP,enc_cin --corner ff_hot -j 1 --samples 0,enc_cin.ff_hot); wait
+	$(PYTHON) -m gaspar.records report enc-cin --command "make enc-cin" \
+	  $(foreach corner,tt ff_hot,--run build/records/enc_cin.$(corner)/spec/enc_cin/$(corner) \
+	  --status build/records/enc_cin.$(corner).status)
+
+trim-yield: netlist layout
+	@mkdir -p build/records && rm -rf build/records/trim_samples* build/records/reset_samples* build/records/trim_yield*
+	@$(call RECORD_STEP,trim --corner tt --samples 30 -j 2,trim_samples)
+	@$(call RECORD_STEP,reset --corner tt --samples 30 -j 2,reset_samples)
+	@$(call RECORD_STEP,trim_yield --corner tt -j 1 --samples 0,trim_yield)
+	$(PYTHON) -m gaspar.records report trim-yield --command "make trim-yield" \
+	  --run build/records/trim_yield/spec/trim_yield/tt $(foreach step,trim_samples reset_samples trim_yield, \
+	  --status build/records/$(step).status)
 
 # DRAWN CORE
 # The picture is committed, so it is remade by hand after a layout change.

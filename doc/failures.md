@@ -231,3 +231,39 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Cause:** three charges reached `in` after MWK had opened, and MR, saturated at about Ir / N^2 (30 pA) for large signals, takes them off `Cf` only over hundreds of us. First, the hold ended too low: after `fast` falls the replica settles CIR, CFLT and CIRD (4.3 pF) at a gm of 0.34 uS (13 us), so `vg` was still 50 to 70 mV short of its final level when the window closed. Second, the level shift started from a cut tail when `wakeb` fell and overshot `irg` by 0.13 V on the schematic and 0.25 V extracted. Third, the wake ramp coupled into the MR well through the bodies of MWK and MWS and 2.35 fF of their wiring (extraction), about 2 fC over the end of the ramp, which MWT then passed into `in`.
 - **Attempts:** CIR removed: 0.91 % on the schematic, 4.95 % extracted. A second ramp for MWK and MWS started by `wakeb`: 1.56 % on the schematic (2.57 % with CIR kept). The gate wire of MWK and MWS rerouted out of the well: 5.0 % extracted (the coupling stayed at 2.35 fF). Regular-Vt MWK and MWS: 1.14 %, but `csa` fell to 0.04 V in the window. MWS removed: 0.27 % at ss_cold and 3.43 % at tt, because the well then comes down from vdd only through MWT.
 - **Fix:** CIR is gone, so the hold settles on CFLT and CIRD alone. The shift runs whenever `pd` is low (MLX and MLD on `pd`), so there is no start-up transient at the end of the window. MWK and MWS sit in a well of their own on `csa`, so the ramp couples into `csa`, which the amplifier holds. Extracted, `wake` gives 0.11 %, 0.60 % and 0.35 % at ss_cold, tt and ff_hot, with the baseline within 0.10, 0.12 and 0.23 mV (`signoff sim signoff/gaspar.toml wake`, one corner at a time).
+
+## Model's charge loop ten times faster than the channel
+
+- **Failed:** the first cut of the model (`gaspar/model.py`, block copies at tt, extracted core) stepped `csa` within 10 ns where the transistor pulse takes about 100 ns, and put the one-MIP peak 1.7 % high and 67 ns early (7.874 mV at 0.913 us against 7.743 mV at 0.980 us).
+- **Cause:** the reset holds about 0.55 pF at `csa` (the well of MREP and MC, the switches and the wake resistor) and 0.17 pF more behind about 2 MOhm, which the loop's closed-loop output resistance (116 kOhm) must charge. A reset copy with `csa` held by a source hides it, and the shaper's fit had left out its own 31 fF at `csa`.
+- **Fix:** the reset's admittance at `csa`, with `in` held, is fitted by a capacitor with one series RC branch, and the shaper's capacitance at `csa` besides C1 is taken from its admittance. The model then gave 7.723 mV at 1.006 us.
+
+## MR's I-V sweep stalled beside other reset copies
+
+- **Failed:** the DC sweep of MR's current against `in` - `csa` took about 9 minutes at tt, with gmin stepping at every point.
+- **Cause:** the sweep solved a deck that also held the bias block and three other reset copies with bench Ir sinks, and each point of that deck needed gmin stepping.
+- **Fix:** the sweeps run in a deck of their own, one reset copy with its bias lines held at the channel's levels: eight sweeps of 106 points in about 20 s.
+
+## Model's ENC low with 4kT/RF as the parallel noise
+
+- **Failed:** with 4kT/RF as the reset's parallel noise, the model gave 106.8 e- at 1 pF at tt against 113.4 e- from the noise bench with the same netlists, and 82.7 against 91.1 e- at 0.5 pF (`make enc-cin`, first run).
+- **Cause:** the reset's noise current into `in`, with `in` and `csa` held, is 3.0 fA/rtHz below 1 kHz but 5.9, 7.4 and 12.1 fA/rtHz at 10 kHz, 100 kHz and 1 MHz (`.noise` of the reset copy), where 4kT/RF gives 4.1 fA/rtHz. Above the well's corner the units of MR near `in` and the well tie MWT are no longer filtered.
+- **Fix:** the model takes the simulated noise current of the reset through the parallel weighting of its shaper. It then gives 90.2, 112.7 and 165.2 e- at 0.5, 1 and 2 pF against 91.1, 113.4 and 166.0 e- from the noise bench.
+
+## Planted Cf fault inside the model_mip window at tt
+
+- **Failed:** with Cf drawn at half its capacitance (`tests/faults/cf_half_size.patch` on a copy of the tree under `build/model/`), the model's one-MIP peak at tt rose from 7.62 to 13.53 mV (transistors 13.38 mV), which the 5 to 14 mV window of `model_mip` still holds. Only ff_hot (14.77 mV, an earlier run of the same patch) left it.
+- **Cause:** the charge loop's feedback factor halves with Cf, so more of the charge gain is lost in the loop's output resistance against C1, and tauF halves too. The peak rose by 77 %, not 100 %.
+- **Fix:** the fault is judged on `model_mip_typical`, the model's peak in the specification's typical window (6 to 12 mV at tt), which it misses by 1.5 mV.
+
+## Model's one-MIP tail slower than the channel's
+
+- **Failed:** after the peak the model's `csa` returns at about 1 mV/us at tt and the transistor's at about 3 mV/us, so the transistor `out` overshoots its baseline by 1.15 mV at 6 us and the model's does not (extracted core, before R_f was doubled). After 20 MIP at ss_cold the model recovers within 1 mV in 40.5 us against 26.3 us (`make charge-sweep`, first run).
+- **Cause:** within the pulse MR's well follows `vg` and `csa` through gate and junction capacitance and is recharged from `in` through MWT, so MR sees less back bias and MWT carries current from `in` as well. MR's DC sweeps with `vg` held see neither. A reset copy with `csa` stepped by 20 mV draws 20 pA from `in` with `vg` held and 63 pA after 8 us with `vg` free, where the sweeps give about 21 pA.
+- **Fix:** open. The one-MIP peak (within 0.7 % at tt, ss_cold and ff_hot), the charge sweep's peaks (within 2.1 %) and the recovery at tt (27.1 against 28.2 us) hold without it, so the well is not a state of the model yet.
+
+## Peak compressed above 10 MIP at ff_hot
+
+- **Failed:** at ff_hot a 20 MIP charge gives 138.1 mV at 0.641 us, 6.91 mV per MIP against 8.51 mV for one MIP (transistor pulse of the whole channel, extracted core). The model gives 6.99 mV per MIP there and an integral nonlinearity of 12.1 % to 20 MIP, against the 1 % of the stretch row `charge_inl` (`signoff sim` of the `model` bench at ff_hot). At tt and ss_cold the transistors stay within 0.5 % (`make charge-sweep`).
+- **Cause:** with `csa` 0.6 V below `in` and `vg` held at its level, the reset copy at ff_hot draws 77.7 nA from `in`, where MR saturates near 40 pA at tt, and MR's well sits 0.21 V below `in` (operating point of the reset copy in the `model` bench's MR deck). So once `csa` has fallen by more than about 0.3 V, the charge starts to leave Cf before the peak.
+- **Fix:** open. No limit covers charges above one MIP, and the stretch row prints the model's figure at ff_hot.
