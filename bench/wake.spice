@@ -17,6 +17,7 @@ isignal 0 in PULSE(0 6.4u 60u 20p 20p 80p 360u)
 
 .control
 tran 10n 430u 0 20n
+write wake.raw v(out) v(in) v(xdut.csa) v(xdut.vg)
 meas tran vbase_wake avg v(out) from=59u to=60u
 meas tran vpeak_wake min v(out) from=60u to=66u
 meas tran vbase_steady avg v(out) from=419u to=420u
