@@ -43,7 +43,7 @@ signoff: netlist
 
 # Datasheet plots from the noise and wake benches of the last sign-off run
 PLOT_RUN ?= build/signoff/gaspar/spec
-PLOT_LABEL ?= extracted gaspar_amp and gaspar_reset, from $(PLOT_RUN) (signoff run signoff/gaspar.toml)
+PLOT_LABEL ?= extracted core, from $(PLOT_RUN)
 
 plots:
 	$(PYTHON) -m gaspar.plots $(PLOT_RUN) doc --label "$(PLOT_LABEL)"

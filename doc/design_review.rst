@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who
 had no part in it, working concrete cases at the worst corner. Each
 finding below was accepted with the fix shown. The last column names the
-bench, test or run that covers it in this tree, and says where that
-coverage is still to come. Figures are from the schematic.
+bench, test or run that covers it in this tree. Figures in the fixes are
+from the schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +103,16 @@ coverage is still to come. Figures are from the schematic.
      - The model must take the path from ``csa`` to ``sh`` with the core
        driving the real shaper. In the channel the peak moved by
        0.18 us, and the shaper is centred with it.
-     - ``model`` bench, row ``model_agreement``, to come with the model.
+     - ``model`` bench, row ``model_agreement`` (within 0.7 % at every
+       corner in CI).
    * - DR11
      - minor
      - MR's subthreshold current saturates, so even one MIP sees a chord
        resistance above RF, and ``vg`` follows the tail.
      - The model uses MR's subthreshold I-V and a ``vg`` state.
-     - ``model`` bench and ``make charge-sweep``, to come with the model.
+     - ``model`` bench and ``make charge-sweep`` (``doc/charge_sweep.md``).
+       The well of MR is not a state of the model yet, so its tail after
+       the peak is slower than the channel's (``doc/failures.md``).
    * - DR12
      - minor
      - At ss_cold the follower's Vsg rises and ``vbl`` falls below the
@@ -124,8 +127,7 @@ coverage is still to come. Figures are from the schematic.
        fourth ``sclk`` edge.
      - ``rst_n`` clears the shift register too, asynchronously, with
        ``sclk`` idle.
-     - ``logic`` bench, rows ``logic_reset`` and ``logic_bench``, to come
-       with ``gaspar_cfg``.
+     - ``logic`` bench, rows ``logic_reset`` and ``logic_bench``.
    * - DR14
      - minor
      - At ss, -20 C with the MIM low, 80,000 e- take ``csa`` below the
@@ -133,7 +135,7 @@ coverage is still to come. Figures are from the schematic.
      - Floor near 0.3 V, or that point is listed in the charge sweep.
        ``csa`` sits at 0.78 V at ss_cold, so the transistor swing there
        ends well below 80,000 e-.
-     - ``make charge-sweep``, to come with the model.
+     - ``make charge-sweep`` (``doc/charge_sweep.md``).
    * - DR15
      - serious
      - The serial load leaves open when ``ld`` acts and which bit comes
@@ -143,8 +145,8 @@ coverage is still to come. Figures are from the schematic.
      - ``gaspar_cfg`` shifts MSB first and copies the register into trim
        on the rising edge of ``ld`` with ``sclk`` idle, with setup and
        hold of ``ld`` to ``sclk`` given in the datasheet.
-     - ``logic`` bench driving exactly that sequence, to come with
-       ``gaspar_cfg`` (listed).
+     - ``logic`` bench driving exactly that sequence, row
+       ``logic_bench``.
    * - DR16
      - serious
      - ``sdo`` changes just after the rising ``sclk`` edge that shifts
@@ -152,8 +154,9 @@ coverage is still to come. Figures are from the schematic.
        takes the new bit and its code is shifted by one.
      - ``sdo`` comes from a flip-flop on the falling edge of ``sclk``,
        giving half a period of hold margin.
-     - ``logic`` bench with two chained blocks and skewed clocks, to come
-       with ``gaspar_cfg`` (listed).
+     - ``logic`` bench with two chained blocks and ``sclk`` 1, 5, 20 and
+       40 ns late, row ``logic_bench``, and the planted fault
+       ``tests/faults/sdo_on_rising_edge.patch``.
    * - DR17
      - serious
      - MR and MREP built from pfet_01v8 need Vsg = 0.87 V at 10 nA at
@@ -215,8 +218,8 @@ with the core extracted.
      - ``leakage`` bench, own rows ``leakage_mip`` and
        ``leakage_peaking`` at every corner, and ``leakage_taken``
        printed. At the crossing ss_cold_rclow the peaking time with
-       1 nA is 0.679 us (``doc/crossings.md``), which is listed as
-       open.
+       1 nA is 0.627 us with the core extracted (``doc/crossings.md``),
+       which is listed as open.
    * - DR20
      - serious
      - Power-on with ``pd`` held low: the wake window never opens, and
@@ -245,8 +248,10 @@ with the core extracted.
      - After 80,000 e- the baseline is 5.9 mV off 40 us later (15.2 mV
        at ss_cold), since MR saturates and ``vg`` follows ``csa``.
      - Recovery time printed by the charge sweep; a large-signal
-       discharge path waits for a later architecture.
-     - ``make charge-sweep``, to come with the model.
+       discharge path waits for a later architecture. After 20 MIP
+       ``out`` is within 1 mV of its baseline after 28.2 us at tt and
+       26.3 us at ss_cold (transistors).
+     - ``make charge-sweep`` (``doc/charge_sweep.md``).
    * - DR23
      - minor
      - The baseline amplifier's tail MOT had 0.128 V of Vsd against

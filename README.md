@@ -1,6 +1,6 @@
 # Gaspar
 
-Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 8 mV with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
+Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.6 mV with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
 
 The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature.
 
@@ -32,50 +32,88 @@ The channel collects holes, so the amplifier output steps down. Its technique is
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone on 2026-12-24; `build/signoff/gaspar/spec/table.md` and `values.csv` hold them after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The verdict of that run was SIGNOFF OPEN: every row below is met, and the rows of the model, the logic and its flow are not built yet (`signoff/pending`).
+The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of 4d82e8a on 2026-12-24. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF PASS for `signoff/gaspar.toml` and for `signoff/core.toml`, and `.ci/run` took 657 s.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 1 pF (estimate from .noise) | at most 160 e- | 104.6 | 93.5 | 122.5 |
-| ENC at typical (stretch) | at most 110 e- | 104.6 | | |
+| ENC at 1 pF (estimate from .noise) | at most 160 e- | 113.5 | 103.4 | 130.1 |
+| ENC at typical (stretch) | at most 110 e- | 113.5, missed | | |
 | core open-loop DC gain | at least 60 dB | 74.2 | 76.7 | 68.1 |
-| charge-loop phase margin | at least 55 deg | 110.0 | 104.3 | 118.2 |
-| one-MIP peak at `out` | 6 to 12 mV at tt, 5 to 14 mV | 8.34 | 7.24 | 9.53 |
-| peaking time | 0.7 to 1.3 us | 0.959 | 1.127 | 0.811 |
-| active power | at most 360 uW at tt | 159 | | |
-| power-down current | at most 1 uA | 0.0018 | 0.0003 | 0.232 |
-| baseline error 40 us after release | at most 3 mV | 0.05 | 0.40 | 0.33 |
-| one-MIP error 40 us after release | at most 2 % | 0.20 | 0.34 | 0.12 |
-| baseline after trim, 30 mismatch samples | at most 3 mV | worst 2.30 | | |
-| baseline spread before trim (sigma) | printed | 6.47 mV | | |
-| reset resistance against N^2 UT / Ir (own row) | within 15 % | -1.5 | +11.5 | -13.5 |
+| charge-loop phase margin | at least 55 deg | 109.2 | 105.9 | 112.9 |
+| baseline amplifier phase margin | at least 55 deg | 85.9 | 86.8 | 85.4 |
+| one-MIP peak at `out` | 6 to 12 mV at tt, 5 to 14 mV | 7.58 | 6.63 | 8.51 |
+| peaking time | 0.7 to 1.3 us | 0.979 | 1.127 | 0.851 |
+| active power | at most 360 uW at tt | 163 | | |
+| power-down current | at most 1 uA | 0.0020 | 0.0005 | 0.247 |
+| baseline error 40 us after release | at most 3 mV | 0.16 | 0.20 | 0.24 |
+| one-MIP error 40 us after release | at most 2 % | 0.58 | 0.10 | 0.27 |
+| baseline after trim, 30 mismatch samples | at most 3 mV | worst 2.27 | | |
+| baseline spread before trim (sigma) | printed | 5.89 mV | | |
+| model against transistors, one-MIP peak | at most 5 % | 0.62 | 0.68 | 0.60 |
+| charge INL to 80,000 e-, model (stretch) | at most 1 % | 0.84 | 0.31 | 12.1, missed |
+| one-MIP peak, model | 6 to 12 mV at tt, 5 to 14 mV | 7.62 | 6.67 | 8.56 |
+| peaking time, model | 0.7 to 1.3 us | 1.003 | 1.147 | 0.878 |
+| reset resistance against N^2 UT / Ir | within 15 % | +0.5 | +10.4 | -13.3 |
+| reset resistance spread (sigma, 30 samples) | printed | 8.4 % | | |
+| one-MIP peak with 1 nA into `in` | 5 to 14 mV | 6.58 | 5.71 | 7.50 |
+| peaking time with 1 nA into `in` | 0.7 to 1.3 us | 0.831 | 0.963 | 0.727 |
+| largest leakage that the one-MIP rows take | printed | 10 nA | 1 nA | 1 nA |
+| settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | 100 us | 120 us |
+| charge at `in` from a 1 mV `vdd` step | printed | -6,500 e- | -6,535 e- | -6,454 e- |
 
-![One MIP at out and the output noise density, schematic at tt](doc/pulse_noise_tt.png)
+The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 74.2, 76.7 and 68.1 dB at tt, ss_cold and ff_hot.
 
-Every bench but `trim` is also run outside CI at five crossings of the specification's ranges (`make crossings`, with `signoff sim` on `bench/crossings.toml`). The figures and the run that made them are in `doc/crossings.md`.
+![One MIP at out at the three corners and the output noise density at tt, extracted core](doc/pulse_noise.png)
+
+![Release of pd and one MIP 40 us later at the three corners, extracted core](doc/wake.png)
+
+Every transistor bench but `trim` is also run outside CI at five crossings of the specification's ranges (`make crossings`, with `signoff sim` on `bench/crossings.toml`). Every row of the specification holds there. The project's own row `leakage_peaking` fails at ss_cold_rclow and is listed in `signoff/pending`. The figures and the run that made them are in `doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
+
+## Drawn core
+
+`layout/gaspar_core.tcl` draws `gaspar_amp` and `gaspar_reset` in Magic from the kit's device generators, with straight wires and no router. `make layout` writes both into `build/layout/` and `make doc/gaspar_amp.png doc/gaspar_reset.png` redraws the pictures. No GDS is committed.
+
+- `gaspar_amp`: M1 in 20 interdigitated fingers inside its guard ring, and the nfet sinks in one row with a dummy at each end.
+- `gaspar_reset`: the 20 MR units and the five MWT units in one row in their own well (`well`). MREP and MC share one array of identical units in the `csa` well, with a dummy at each row end. Cf sits just above the `in` strip of that row. MWK and MWS sit in a small well of their own on `csa`, the level-shift pair in a well on `shift`, and the filter resistors and MIM capacitors below. Every port is labelled on metal at the top of its cell.
+
+`signoff/core.toml` (kind analog) holds the two drawn cells alone and checks DRC, LVS and the open-loop gain of the extracted amplifier, which `bench/core/openloop.spice` biases from the bias schematic and loads as the channel does.
+
+| cell | size | device instances as extracted |
+|---|---|---|
+| `gaspar_amp` | 59.8 x 21.0 um | 39 |
+| `gaspar_reset` | 109.5 x 108.6 um | 266 |
 
 ## Using it
 
 From a fresh clone, on a machine with the tools below:
 
-- `make` netlists the leaves and runs the channel's main benches (pulse, noise, loop, openloop, reset, sleep) at the typical corner, printing each figure against its limit.
+- `make` netlists the leaves, draws the core and runs the channel's main benches (pulse, noise, loop, openloop, reset, sleep) at the typical corner, printing each figure against its limit.
 - `make test` netlists the leaves, runs the pytest tests and runs `signoff run` on each configuration in `signoff/`. This is what `.ci/run` calls.
+- `make crossings`, `make charge-sweep`, `make enc-cin` and `make trim-yield` are the long runs outside CI. Each writes its table and plot into `doc/`.
+- `make logic` and `make flow` run the configuration register's bench and its OpenROAD flow alone.
 
-Long records are make targets of their own and are not part of CI.
+The channel has usage rules that come from the design reviews:
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages).
+- `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt (`powerup` bench).
+- A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench), so the channel's supply must be regulated and decoupled.
+- The one-MIP figures hold with 1 nA of DC leakage into `in` at every corner, and with 10 nA at tt only (`leakage` bench).
+
+The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and Icarus).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | the five leaf schematics and symbols, and the scripts that type them out (`draw_*.py` with the shared writer `sheet.py`) |
-| `netlist/` | `gaspar.spice`, the channel, with the estimated wire loads of the nets between leaves |
-| `bench/` | one ngspice deck for each bench, the shared fixtures in `bench/fixture/`, and the block benches used while designing (`bench/block/`) |
-| `gaspar/` | raw-file reader, peak finder, noise integrator, ENC post-processing, trim search |
-| `tests/` | pytest tests and their inputs in `tests/cases/` |
-| `signoff/` | `gaspar.toml`, the locked `gaspar.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst` and `failures.md` |
+| `netlist/` | `gaspar.spice`, the channel, with the wire loads of the straps between leaves |
+| `layout/` | `gaspar_core.tcl`, the Magic script of the drawn core, and `picture.py` for its pictures |
+| `bench/` | one ngspice deck for each bench, the shared fixtures in `bench/fixture/`, the core's deck in `bench/core/`, the logic bench in `bench/logic/`, the record benches in `bench/model/`, `crossings.toml`, and the block benches used while designing (`bench/block/`) |
+| `gaspar/` | the channel model (`model.py` with its block decks in `blocks.py` and the records in `records.py`), raw-file reader, peak finder, noise integrator, ENC post-processing, trim search, plots |
+| `rtl/` | `gaspar_cfg.sv`, the configuration register |
+| `flow/` | the script, configuration and constraints of the OpenROAD flow |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | `gaspar.toml`, `core.toml`, the locked `gaspar.limits.toml` and `core.limits.toml`, and `pending` |
+| `doc/` | the datasheet, `design_review.rst`, `failures.md`, `crossings.md`, the long records and the pictures |
 
 The benches feed the channel as a chip would: the sensor is 1 pF with a 6.4 uA, 0.1 ns current pulse into `in`, `out` drives 1 pF, `iref` comes from a pfet mirror that stops at its compliance when the channel cuts it, `pd` and the trim bits come through 1 kOhm, and the channel's own `vdd` current is measured on its own source. ENC is an estimate from .noise: the rms output noise from 1 Hz to 1 GHz over the one-MIP peak of a transient of the same circuit, since ngspice's devices are silent in a transient. The phase margin comes from a Tian probe at `csa`, which keeps the loop's DC point and its loads.
 

@@ -1,0 +1,102 @@
+# Gaspar datasheet
+
+Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, delivered as a hard macro on SKY130 at 1.8 V. A minimum ionising particle in a thin sensor leaves 4,000 e- (0.641 fC) on a 1 pF electrode. The channel integrates that charge on a 20 fF feedback capacitor, shapes it with a CR-RC of 1 us peaking time and drives the next stage's 1 pF input with a pulse of about 7.6 mV on a baseline of vdd/2. A 4-bit trim sets the baseline in production, and a serial register (`gaspar_cfg`) holds the code.
+
+The feedback resistor is a chain of 20 subthreshold pfet units (MR) whose gate comes from a replica of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. The channel is meant for power-pulsed detectors. It sleeps below 1 uA between bunch trains and is back within 40 us of the release of `pd`.
+
+The amplifier (`gaspar_amp`) and the reset (`gaspar_reset`) are drawn in Magic and every transistor figure below comes from their extracted layout (capacitance only), with the shaper, buffer and bias as schematics.
+
+![gaspar_amp as drawn](gaspar_amp.png)
+
+![gaspar_reset as drawn](gaspar_reset.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `in` | analog in | sensor electrode, DC-coupled, collects holes |
+| `out` | analog out | shaped pulse, negative-going, baseline vdd/2, drives 1 pF |
+| `iref` | bias in | 5 uA from the chip's bias DAC |
+| `pd` | digital in | power-down, active high |
+| `trim3` .. `trim0` | digital in | baseline trim code from `gaspar_cfg`, 1000b at the nominal baseline |
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
+
+The configuration register has its own pins, given in the README under "Configuration logic".
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply `vdd` | 1.71 | 1.8 | 1.89 | V |
+| temperature | -20 | 27 | 85 | C |
+| sensor capacitance | 0.5 | 1 | 2 | pF |
+| DC leakage into `in` (see the usage rules) | 0 | | 1 | nA |
+| reference current `iref` | | 5 | | uA |
+| load at `out` | | 1 | | pF |
+| `sclk` of `gaspar_cfg` | | | 10 | MHz |
+
+## Results
+
+The figures come from `signoff run signoff/gaspar.toml` in `.ci/run` on a clean clone of 4d82e8a, whose verdict was SIGNOFF PASS. Transistor figures are from the extracted `gaspar_amp` and `gaspar_reset` (capacitance only) with the other leaves as schematics. The model rows come from the Python model (`gaspar/model.py`), whose parameters are block simulations of the same netlists at the same corner. The rows from `one-MIP peak, model` down are the project's own, and the stretch rows gate nothing.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ENC at 1 pF (estimate from .noise) | at most 160 e- | 113.5 | 103.4 | 130.1 |
+| ENC at typical (stretch) | at most 110 e- | 113.5, missed | | |
+| core open-loop DC gain | at least 60 dB | 74.2 | 76.7 | 68.1 |
+| charge-loop phase margin | at least 55 deg | 109.2 | 105.9 | 112.9 |
+| baseline amplifier phase margin | at least 55 deg | 85.9 | 86.8 | 85.4 |
+| one-MIP peak at `out` | 6 to 12 mV at tt, 5 to 14 mV | 7.58 | 6.63 | 8.51 |
+| peaking time | 0.7 to 1.3 us | 0.979 | 1.127 | 0.851 |
+| active power | at most 360 uW at tt | 163 | | |
+| power-down current | at most 1 uA | 0.0020 | 0.0005 | 0.247 |
+| baseline error 40 us after release | at most 3 mV | 0.16 | 0.20 | 0.24 |
+| one-MIP error 40 us after release | at most 2 % | 0.58 | 0.10 | 0.27 |
+| baseline after trim, 30 mismatch samples | at most 3 mV | worst 2.27 | | |
+| baseline spread before trim (sigma) | printed | 5.89 mV | | |
+| model against transistors, one-MIP peak | at most 5 % | 0.62 | 0.68 | 0.60 |
+| charge INL to 80,000 e-, model (stretch) | at most 1 % | 0.84 | 0.31 | 12.1, missed |
+| one-MIP peak, model | 6 to 12 mV at tt, 5 to 14 mV | 7.62 | 6.67 | 8.56 |
+| peaking time, model | 0.7 to 1.3 us | 1.003 | 1.147 | 0.878 |
+| reset resistance against N^2 UT / Ir | within 15 % | +0.5 | +10.4 | -13.3 |
+| reset resistance spread (sigma, 30 samples) | printed | 8.4 % | | |
+| one-MIP peak with 1 nA into `in` | 5 to 14 mV | 6.58 | 5.71 | 7.50 |
+| peaking time with 1 nA into `in` | 0.7 to 1.3 us | 0.831 | 0.963 | 0.727 |
+| largest leakage that the one-MIP rows take | printed | 10 nA | 1 nA | 1 nA |
+| settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | 100 us | 120 us |
+| charge at `in` from a 1 mV `vdd` step | printed | -6,500 e- | -6,535 e- | -6,454 e- |
+
+## Main curves
+
+![One MIP at out at the three corners and the output noise density at tt](pulse_noise.png)
+
+![Release of pd at 0 us and one MIP 40 us later, at the three corners](wake.png)
+
+![Charge sweep to 80,000 e-, model with transistor points](charge_sweep.png)
+
+![ENC against sensor capacitance, model with transistor points](enc_cin.png)
+
+![Trim yield over 2,000 model draws, with the transistor samples](trim_yield.png)
+
+The charge sweep, the ENC against sensor capacitance and the trim yield are long records outside CI, each with its table and the command that made it in `doc/charge_sweep.md`, `doc/enc_cin.md` and `doc/trim_yield.md`.
+
+## Configuration timing
+
+`gaspar_cfg` shifts `sdi` in MSB first on the rising edge of `sclk`, and loads the trim register on the rising edge of `ld` while `sclk` is idle low. `sdo` changes on the falling edge of `sclk`, so blocks can be chained. `rst_n` sets the trim code to 1000b.
+
+| parameter | from | to | min | unit |
+|---|---|---|---|---|
+| `ld` setup | last rising `sclk` edge | `ld` rising | 50 | ns |
+| `ld` hold | `ld` rising | next rising `sclk` edge | 50 | ns |
+| `sclk` period | | | 100 | ns |
+
+The routed block has 28.8 ns of setup slack and 0.20 ns of hold slack at the worst of the slow and fast corners with a 5 % derate (`signoff run signoff/gaspar.toml`, `flow` bench).
+
+## Usage rules
+
+- `pd` must be held high while the supply ramps. With `pd` low through a 1 ms ramp the wake window never opens, and the channel has not settled 1 ms after the ramp at tt (`powerup` bench). Releasing `pd` after the supply is up gives the 40 us wake above.
+- The supply must be quiet within the shaping time. A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench), which is 1.6 MIP, so the supply seen by the channel should be regulated and decoupled to keep such steps well below 20 uV, which is about one ENC.
+- DC leakage into `in` must stay at or below 1 nA. The one-MIP figures hold with 1 nA at every corner, and the channel takes 10 nA at tt but only 1 nA at ss_cold and ff_hot (`leakage` bench). At the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) 1 nA shortens the peaking time to 0.63 us, below the 0.7 us limit (`doc/crossings.md`).
+- After a large charge the baseline needs time. After 20 MIP (80,000 e-) `out` is back within 1 mV of its baseline after about 28 us at tt and 26 us at ss_cold (transistors, `make charge-sweep`).
+- Large charges are linear within 1 % up to 20 MIP at tt and ss_cold on the model, but not at ff_hot, where a transistor pulse of 20 MIP gives 6.91 mV per MIP against 8.51 mV for one MIP (extracted core, recorded in `doc/failures.md`). There `csa` falls far enough that MR conducts tens of nA and its well sits about 0.2 V below `in`, so part of the charge leaves through the reset within the pulse. No limit covers charges above one MIP, and the stretch row `charge_inl` prints 12.1 % at ff_hot.
+- The trim is set in production by reading `out` at each code and searching the code (`gaspar/trim.py`). The code is held through power-down, and `rst_n` returns it to 1000b.
