@@ -32,7 +32,7 @@ The channel collects holes, so the amplifier output steps down. Its technique is
 
 ## Results
 
-The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of 4d82e8a on 2026-12-24. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF PASS for `signoff/gaspar.toml` and for `signoff/core.toml`, and `.ci/run` took 657 s.
+The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of 4d82e8a on 2026-12-24. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF PASS for `signoff/gaspar.toml` and for `signoff/core.toml`, and `.ci/run` took 657 s. `signoff run --release` on both configurations, in the same clone after that run, also ended in SIGNOFF PASS. The crossing row in `signoff/pending` is the project's own and is not one of signoff's items, so it does not hold the release back.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
