@@ -90,21 +90,21 @@ RECORD_STEP = ($(SIGNOFF) sim $(RECORDS) $(1) --out build/records/$(2) > build/r
 
 .PHONY: charge-sweep enc-cin trim-yield
 
+# $(1) bench, $(2) make target, $(3) and $(4) corners, run side by side
+define CORNER_RECORD
+@mkdir -p build/records && rm -rf build/records/$(1).*
+@$(call RECORD_STEP,$(1) --corner $(3) -j 1 --samples 0,$(1).$(3)) & \
+  $(call RECORD_STEP,$(1) --corner $(4) -j 1 --samples 0,$(1).$(4)); wait
+$(PYTHON) -m gaspar.records report $(2) --command "make $(2)" \
+  $(foreach corner,$(3) $(4),--run build/records/$(1).$(corner)/spec/$(1)/$(corner) \
+  --status build/records/$(1).$(corner).status)
+endef
+
 charge-sweep: netlist layout
-	@mkdir -p build/records && rm -rf build/records/charge_sweep.*
-	@$(call RECORD_STEP,charge_sweep --corner tt -j 1 --samples 0,charge_sweep.tt) & \
-	  $(call RECORD_STEP,charge_sweep --corner ss_cold -j 1 --samples 0,charge_sweep.ss_cold); wait
-	$(PYTHON) -m gaspar.records report charge-sweep --command "make charge-sweep" \
-	  $(foreach corner,tt ss_cold,--run build/records/charge_sweep.$(corner)/spec/charge_sweep/$(corner) \
-	  --status build/records/charge_sweep.$(corner).status)
+	$(call CORNER_RECORD,charge_sweep,charge-sweep,tt,ss_cold)
 
 enc-cin: netlist layout
-	@mkdir -p build/records && rm -rf build/records/enc_cin.*
-	@$(call RECORD_STEP,enc_cin --corner tt -j 1 --samples 0,enc_cin.tt) & \
-	  $(call RECORD_STEP,enc_cin --corner ff_hot -j 1 --samples 0,enc_cin.ff_hot); wait
-	$(PYTHON) -m gaspar.records report enc-cin --command "make enc-cin" \
-	  $(foreach corner,tt ff_hot,--run build/records/enc_cin.$(corner)/spec/enc_cin/$(corner) \
-	  --status build/records/enc_cin.$(corner).status)
+	$(call CORNER_RECORD,enc_cin,enc-cin,tt,ff_hot)
 
 trim-yield: netlist layout
 	@mkdir -p build/records && rm -rf build/records/trim_samples* build/records/reset_samples* build/records/trim_yield*

@@ -295,14 +295,20 @@ def report_charge_sweep(records, command, statuses):
     return lines + [""], lambda axes: plot_charge_sweep(axes, records)
 
 
-def plot_charge_sweep(axes, records):
+def plot_corners(axes, records, model, transistor, transistor_label="transistors"):
+    """Per corner, the model as a line and the transistor points in the same colour."""
     for index, record in enumerate(records):
         colour = f"C{index}"
-        axes.plot(record["model"]["mips"], np.asarray(record["model"]["peak_mv"]) / record["model"]["mips"],
-                  "-", color=colour, label=f"model, {record['corner']}")
-        axes.plot(record["transistor"]["mips"],
-                  np.asarray(record["transistor"]["peak_mv"]) / record["transistor"]["mips"],
-                  "o", color=colour, label=f"transistors, {record['corner']}")
+        axes.plot(*model(record), "-", color=colour, label=f"model, {record['corner']}")
+        axes.plot(*transistor(record), "o", color=colour, label=f"{transistor_label}, {record['corner']}")
+
+
+def per_mip(part):
+    return part["mips"], np.asarray(part["peak_mv"]) / part["mips"]
+
+
+def plot_charge_sweep(axes, records):
+    plot_corners(axes, records, lambda record: per_mip(record["model"]), lambda record: per_mip(record["transistor"]))
     axes.set_xlabel("charge (MIP of 4,000 e-)")
     axes.set_ylabel("peak at out per MIP (mV)")
     axes.legend(fontsize=7)
@@ -335,13 +341,13 @@ def report_enc_cin(records, command, statuses):
     return lines, lambda axes: plot_enc_cin(axes, records)
 
 
+def enc_points(rows):
+    return [row["sensor_pf"] for row in rows], [row["enc_e"] for row in rows]
+
+
 def plot_enc_cin(axes, records):
-    for index, record in enumerate(records):
-        colour = f"C{index}"
-        axes.plot([row["sensor_pf"] for row in record["model"]], [row["enc_e"] for row in record["model"]],
-                  "-", color=colour, label=f"model, {record['corner']}")
-        axes.plot([spot["sensor_pf"] for spot in record["transistor"]], [spot["enc_e"] for spot in record["transistor"]],
-                  "o", color=colour, label=f"transistors (.noise), {record['corner']}")
+    plot_corners(axes, records, lambda record: enc_points(record["model"]),
+                 lambda record: enc_points(record["transistor"]), "transistors (.noise)")
     axes.axhline(160, color="k", linestyle=":", linewidth=1, label="limit at 1 pF, 160 e-")
     axes.set_xlabel("sensor capacitance (pF)")
     axes.set_ylabel("ENC (e- rms)")
