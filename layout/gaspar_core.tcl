@@ -497,7 +497,6 @@ proc draw_gaspar_reset {} {
         }
         if {$k > 0} {lappend gates vg}
     }
-    set yt 2.0
     set xwr [expr {$x0 + (min($nwt + $nr, $perrow) + 2) * $pitch + 1.2}]
     set ya [unitrows MA $strips $gates well $x0 0.0 $unitl $perrow $rowpitch $xla $xwr {vg} {in}]
     set atop 1.5
@@ -536,7 +535,7 @@ proc draw_gaspar_reset {} {
     tap wake $ywake
 
     # CF above the in strip: top plate on in, bottom plate on csa
-    set ycf [expr {$yt + 2.9}]
+    set ycf 4.9
     set xcf [expr {$xin + 1.63 + $cfside / 2.0}]
     mim CF $xcf $ycf $cfside
     wire m2 0.3 $xin -0.18 $xin $ycf

@@ -92,7 +92,7 @@ sheet.text("MFB shorts R_f while wakeb is high, so vg follows irg as soon as csa
 for index in range(2):
     sheet.cap(f"CFLT{index + 1}", 300 + 120 * index, 550, 22.2, 22.2, "vg", "vss")
 sheet.text("CFLT: 2 pF on vg, 2 x 1 pF with bottom plates on vss. With R_f it keeps vg from following csa within the "
-           "pulse under leakage. irg has no capacitor of its own, so the replica settles the hold within the wake window", 30, 500)
+           "pulse under leakage. irg has no capacitor of its own, so the replica loop settles within the wake window", 30, 500)
 
 # WAKE SWITCH
 sheet.mos("pfet", "MWK", 0, 800, 0.42, 0.5, 1, "wakemid", "wake", "in", "csa", model="pfet_01v8_lvt")

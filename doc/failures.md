@@ -267,3 +267,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** at ff_hot a 20 MIP charge gives 138.1 mV at 0.641 us, 6.91 mV per MIP against 8.51 mV for one MIP (transistor pulse of the whole channel, extracted core). The model gives 6.99 mV per MIP there and an integral nonlinearity of 12.1 % to 20 MIP, against the 1 % of the stretch row `charge_inl` (`signoff sim` of the `model` bench at ff_hot). At tt and ss_cold the transistors stay within 0.5 % (`make charge-sweep`).
 - **Cause:** with `csa` 0.6 V below `in` and `vg` held at its level, the reset copy at ff_hot draws 77.7 nA from `in`, where MR saturates near 40 pA at tt, and MR's well sits 0.21 V below `in` (operating point of the reset copy in the `model` bench's MR deck). So once `csa` has fallen by more than about 0.3 V, the charge starts to leave Cf before the peak.
 - **Fix:** open. No limit covers charges above one MIP, and the stretch row prints the model's figure at ff_hot.
+
+## R_f at 50 units: schematic and layout slips
+
+- **Failed:** with R_f at 50 units xschem exited with code 10 on `gaspar_reset`, and `make layout` stopped with "CWK must lie over the top of the p-tap ring".
+- **Cause:** the 25 new resistors were placed on the schematic where MFB and its labels already stood, and the taller resistor block put the row above the former CIR slots far below the p-tap ring.
+- **Fix:** the second half of R_f is placed to the right of MFB on the sheet, and CWK is placed as high as the p-tap ring allows. DRC and LVS pass (`signoff run signoff/core.toml --only drc,lvs`).
