@@ -1,6 +1,6 @@
 # Gaspar
 
-Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.6 mV with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
+Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.6 mV (tt, extracted core, results below) with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
 
 The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature.
 
@@ -94,9 +94,9 @@ From a fresh clone, on a machine with the tools below:
 
 The channel has usage rules that come from the design reviews:
 
-- `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt (`powerup` bench).
-- A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench), so the channel's supply must be regulated and decoupled.
-- The one-MIP figures hold with 1 nA of DC leakage into `in` at every corner, and with 10 nA at tt only (`leakage` bench).
+- `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt (`powerup` bench, extracted core, CI run above).
+- A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench, extracted core, CI run above), so the channel's supply must be regulated and decoupled.
+- The one-MIP figures hold with 1 nA of DC leakage into `in` at every corner, and with 10 nA at tt only (`leakage` bench, extracted core, CI run above).
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and Icarus).
 
