@@ -13,7 +13,7 @@ rpd 0 pd 1k
 
 * CHANNEL WITH THE PROBE
 xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
-xreset in csa vg ir pd pdb fast vbp vdd 0 gaspar_reset
+xreset in csa vg ir pd pdb fast vbp hold hold vdd 0 gaspar_reset
 xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rfb vdd 0 gaspar_bias

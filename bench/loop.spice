@@ -15,7 +15,7 @@ rpd 0 pd 1k
 xamp in csa_amp vbn vbp vcasn vdd 0 gaspar_amp
 vprobe csa csa_amp DC 0 AC 1
 iprobe 0 csa_amp DC 0 AC 0
-xreset in csa vg ir pd pdb fast vbp vdd 0 gaspar_reset
+xreset in csa vg ir pd pdb fast vbp hold hold vdd 0 gaspar_reset
 xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias

@@ -17,7 +17,7 @@ rpd 0 pd 1k
 
 * CHANNEL
 xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
-xreset in csa vg ir_reset pd pdb fast vbp vdd 0 gaspar_reset
+xreset in csa vg ir_reset pd pdb fast vbp hold hold vdd 0 gaspar_reset
 xshaper csa sh vbl 0 gaspar_shaper
 xbuffer sh out vbp vdd 0 gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd 0 gaspar_bias
@@ -37,7 +37,9 @@ csensor in 0 1p
 cload out 0 1p
 
 * RESET UNDER TEST
-xcopy in_copy csa_copy vg_copy ir_copy pd pdb_copy fast_copy vbp vdd 0 gaspar_reset
+* Its servo sink is held off: with in and csa forced, the servo would
+* integrate to a rail and MLK's conductance would count as RF.
+xcopy in_copy csa_copy vg_copy ir_copy pd pdb_copy fast_copy vbp hold_copy 0 vdd 0 gaspar_reset
 vin_copy in_copy 0 DC 1
 vcsa_copy csa_copy 0 DC 1 AC 1
 iir_copy ir_copy 0 DC 10n
@@ -55,6 +57,11 @@ let ir_channel = i(vir)
 set ir_level = $&ir_channel
 let offset_mv = 1000*(v(in) - v(csa))
 echo "channel: in $in_level V, csa $csa_level V, in - csa $&offset_mv mV, Ir $ir_level A"
+let ut = 8.617333e-5*(v(temperature) + 273.15)
+let mc_vds_ut = (v(xreset.replica_drain) - v(ir))/ut
+let mrep_vds_ut = (v(xreset.replica) - v(xreset.replica_drain))/ut
+echo "replica: irg $&v(xreset.irg) V, ir $&v(ir) V, MREP Vds $&mrep_vds_ut UT"
+echo "mc_vds_ut = $&mc_vds_ut"
 alter vin_copy dc = $in_level
 alter vcsa_copy dc = $csa_level
 alter iir_copy dc = $ir_level

@@ -9,7 +9,7 @@
 
 * BLOCKS
 xamp in csa vbn vbp vcasn vdd vss gaspar_amp
-xreset in csa vg ir pd pdb fast vbp vdd vss gaspar_reset
+xreset in csa vg ir pd pdb fast vbp hold hold vdd vss gaspar_reset
 xshaper csa sh vbl vss gaspar_shaper
 xbuffer sh out vbp vdd vss gaspar_buffer
 xbias iref pd pdb trim3 trim2 trim1 trim0 vbn vbp vcasn ir vbl fast rsrc rsrc vdd vss gaspar_bias

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 200 {}
+B 4 -60 -20 60 240 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=inout}
 T {in} -55 -6 0 0 0.2 0.2 {}
@@ -33,10 +33,16 @@ L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=vbp dir=in}
 T {vbp} -55 134 0 0 0.2 0.2 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
-T {vdd} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=hold dir=out}
+T {hold} -55 154 0 0 0.2 0.2 {}
 L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
-T {vss} -55 174 0 0 0.2 0.2 {}
-T {@symname} -55 205 0 0 0.25 0.25 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=sink dir=in}
+T {sink} -55 174 0 0 0.2 0.2 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vdd dir=inout}
+T {vdd} -55 194 0 0 0.2 0.2 {}
+L 4 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=vss dir=inout}
+T {vss} -55 214 0 0 0.2 0.2 {}
+T {@symname} -55 245 0 0 0.25 0.25 {}
 T {@name} -55 -40 0 0 0.25 0.25 {}

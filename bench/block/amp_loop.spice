@@ -30,7 +30,7 @@ Lreturn return in 1G
 Csensor return 0 1p
 Bdrain drain_copy 0 V=v(xamp.drain1)
 XM1copy drain_copy return vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0
-Xreset return csa vg ir pd pdb 0 vbp vdd 0 gaspar_reset
+Xreset return csa vg ir pd pdb 0 vbp hold hold vdd 0 gaspar_reset
 Ir ir 0 10n
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}

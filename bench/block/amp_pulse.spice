@@ -25,7 +25,7 @@ Vpdb pdb 0 {vdd}
 
 * CORE
 Xamp in csa vbn vbp vcasn vdd 0 gaspar_amp
-Xreset in csa vg ir pd pdb 0 vbp vdd 0 gaspar_reset
+Xreset in csa vg ir pd pdb 0 vbp hold hold vdd 0 gaspar_reset
 
 * SENSOR AND ONE MIP
 Csensor in 0 1p

@@ -28,7 +28,7 @@ Vmeter in_drive in 0
 Ir ir 0 10n
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-Xreset in csa vg ir pd pdb 0 vbp vdd_reset 0 gaspar_reset
+Xreset in csa vg ir pd pdb 0 vbp hold hold vdd_reset 0 gaspar_reset
 Btemp temperature 0 V=temper
 
 * RESET JUST AFTER RELEASE
@@ -38,11 +38,11 @@ Vstep_wake in_wake_drive in_wake_bias dc 0 ac 1
 Vmeter_wake in_wake_drive in_wake 0
 Vvg_wake vg_wake 0 0
 Ir_wake ir_wake 0 10n
-Xwake in_wake csa vg_wake ir_wake pd pdb 0 vbp vdd 0 gaspar_reset
+Xwake in_wake csa vg_wake ir_wake pd pdb 0 vbp hold_wake hold_wake vdd 0 gaspar_reset
 
 * RESET IN POWER-DOWN
 * csa and in are left to the pull-up and the bias sink is off, as in the channel.
-Xsleep in_sleep csa_sleep vg_sleep ir_sleep vdd_sleep 0 vdd_sleep vdd_sleep vdd_sleep 0 gaspar_reset
+Xsleep in_sleep csa_sleep vg_sleep ir_sleep vdd_sleep 0 vdd_sleep vdd_sleep hold_sleep hold_sleep vdd_sleep 0 gaspar_reset
 
 .control
 op
