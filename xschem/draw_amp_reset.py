@@ -65,8 +65,9 @@ sheet.text("MPU pulls csa to vdd in power-down", 860, 170)
 
 # LEVEL SHIFT
 sheet.mos("pfet", "MLX", 0, 1500, 1, 0.5, 1, "tail", "pd", "vdd", "vdd")
-sheet.mos("pfet", "MLS", 0, 1650, 2.1, 8, 1, "shift", "vbp", "tail", "vdd")
-sheet.text("MLS: about 1 uA from vbp (a quarter of a vbp unit's W/L), so irg moves CFLT at up to 0.5 V/us. "
+sheet.mos("pfet", "MLS", 0, 1650, 4.2, 8, 1, "shift", "vbp", "tail", "vdd")
+sheet.text("MLS: about 2 uA from vbp (half a vbp unit's W/L), so irg moves CFLT and the replica gates at up to 0.6 V/us. "
+           "At 1 uA, irg overshot to 1.2 V when the Ir boost ended and came back only at 10 nA, 40 us later. "
            "MLX cuts it in power-down only. A shift started at the end of the wake window overshot irg by 0.25 V", 60, 1620)
 sheet.mos("pfet", "MLA", 300, 1800, 4, 8, 1, "shiftn", "ir", "shift", "shift", model="pfet_01v8_lvt")
 sheet.mos("pfet", "MLB", 600, 1800, 36, 2, 9, "irg", "irg", "shift", "vdd", model="pfet_01v8_lvt")
@@ -148,7 +149,10 @@ sheet.text(f"MQ: one more replica unit in the MR row, Ir / {REPLICAS} from csa, 
 for index in range(2):
     sheet.mos("pfet", f"MBS{index + 1}", 1800, 2000 + 150 * index, 0.42, 8, 1, ["fast_src", "fast_mid"][index], "vbp",
               ["vdd", "fast_src"][index], "vdd")
-sheet.mos("pfet", "MTE", 1800, 2300, 0.42, 4, 1, "servo_tail", "settle", "fast_mid", "vdd")
+sheet.mos("pfet", "MTE", 1800, 2300, 0.42, 0.15, 1, "servo_tail", "settle", "fast_mid", "vdd")
+sheet.text("MTE: short, so that its off current adds some tens of pA to the slow tail at tt and ff_hot and the slow "
+           "state takes up the step that hold gets as the fast tail stops. At L4 the baseline missed by 10 mV at 40 us "
+           "with 1 nA. At W1 the slow state kept only 37 deg at ff_hot", 1860, 2330)
 sheet.text("MBS: two W0.42 L8 units off vbp, about 0.1 uA of tail while settle is low. The fast state slews hold at "
            "about 50 mV/us", 1860, 1970)
 nodes = ["hold"] + [f"zero{index}" for index in range(1, ZERO_PIECES)] + ["integ"]
