@@ -290,3 +290,117 @@ with the core extracted.
        adds the five crossings, run by ``signoff sim``; the runner is
        gone, and ``PDK`` defaults to sky130A.
      - ``make crossings``, recorded in ``doc/crossings.md``.
+
+Third review
+------------
+
+The drawn core was reviewed by a reviewer who had no part in it, with
+runs on the extracted core, including cases that CI did not run. The
+findings and what now covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR27
+     - serious
+     - With 1 nA into ``in`` the wake missed by 8.76 mV and 41.3 % at tt
+       40 us after release, and by 9.5 % even at 0.2 nA. Once MWK
+       opened, the leakage charged Cf and ``vg`` could follow only
+       through R_f and its capacitor.
+     - A leakage servo in ``gaspar_reset`` (MLK on ``in``, driven by the
+       pair MXA MXB through RZ and CS) takes the leakage. It runs fast
+       while ``settle`` ramps up after MWK opens, and MFB shorts R_f
+       until then, so ``vg`` and ``hold`` have both settled before the
+       MIP. At 1 nA the schematic gives 2.82 mV and 1.06 % at tt, 0.93 mV
+       and 0.03 % at ss_cold, 1.39 mV and 0.98 % at ff_hot.
+     - ``wake_leakage`` bench, own rows ``wake_leakage_baseline_*`` and
+       ``wake_leakage_mip_*`` at 0.2 and 1 nA at every corner; ``servo``
+       bench, own rows ``servo_margin_*`` in both states.
+   * - DR30
+     - minor
+     - 1 nA plus 20 MIP at ss_cold took ``csa`` below M3's floor, since
+       MR carried the leakage and ``csa`` started 0.19 V low.
+     - The servo carries the leakage, so ``csa`` keeps its level with
+       1 nA (0.790 against 0.795 V at ss_cold_rclow, schematic).
+     - See the DR28 row for the charge bench that prints the headroom
+       and the recovery.
+   * - DR31
+     - minor
+     - ``reset_tracking`` was judged at nominal only and was -13.3 % at
+       ff_hot, where MC had 2.4 UT of Vds. MR and MREP sat in different
+       wells and rows.
+     - MR, MREP, MC and MQ are one unit (W0.84 L2 lvt) with the body on
+       vdd. MC's gate sits one level shift above ``ir``. RF is -3.8,
+       +11.2 and -13.1 % from N^2 UT / Ir at tt, ss_cold and ff_hot
+       (schematic), with a sigma over 30 samples of 6.1, 7.4 and 4.8 %.
+       MC keeps 18.3, 29.7 and 9.1 UT. The units of MR and MREP are
+       drawn in one row with dummies.
+     - ``reset`` bench, own rows ``reset_tracking``,
+       ``reset_cascode_vds`` and ``reset_spread`` at every corner;
+       ``signoff/core.toml`` for the row.
+
+Fourth review
+-------------
+
+The plan for leakage, noise and modes was reviewed by hand with the
+kit's models of single devices. The rows on the leakage servo are
+covered here. The rows on noise and on the peaking-time and calibration
+modes belong to circuits that are not built yet and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR29
+     - serious
+     - ENC with 1 nA into ``in`` was 182.1 e- at tt, since MR carried the
+       leakage and added its shot noise.
+     - Open. The servo now carries the leakage instead of MR, but ENC
+       against leakage, with the sensor's own shot noise given apart,
+       is not yet run.
+     - Not covered yet.
+   * - DR32
+     - serious
+     - The noise budget asked for a folding sink whose overdrive would
+       lift ``csa``'s floor to about 0.8 V.
+     - Open, with the noise budget.
+     - Not covered yet.
+   * - DR33
+     - serious
+     - The follower's noise is about gamma kT/C of its load and does not
+       fall with current.
+     - Open, with the noise budget.
+     - Not covered yet.
+   * - DR34
+     - serious
+     - No count of MR units or Ir holds tauF at 1 nA, since MR's linear
+       range is UT/RF, about 26 pA.
+     - The leakage servo sinks the DC at ``in``, so MR carries a few pA.
+       With 1 nA the one-MIP peak moves by -0.11 % and the peaking time
+       by -0.004 us at tt, and the peak stays within 5 % up to 50 nA
+       (schematic).
+     - ``leakage`` bench, own rows ``leakage_mip_change_*`` and
+       ``leakage_peaking*`` at 0.2 and 1 nA, and ``leakage_taken``
+       printed, at every corner.
+   * - DR35
+     - serious
+     - A C1 segment switched out on its free side floats and a 20 MIP
+       step turns its switch on.
+     - Open, with the peaking-time select, which is not built.
+     - Not covered yet.
+   * - DR37
+     - minor
+     - Cinj carries the MIM's corner spread into the calibration charge.
+     - Open, with the calibration input, which is not built.
+     - Not covered yet.

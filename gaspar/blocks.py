@@ -309,7 +309,7 @@ def mr_deck(header, netlists, vdd, levels, vg):
     _, nets = instance(body, "gaspar_reset")
     lines = preamble(header, netlists, vdd, "* Gaspar model: MR's I-V with vg held")
     lines += ["* SUPPLIES AND BIAS LINES", "vchannel vdd 0 {vdd}", "vground vss 0 0", "vpd pd 0 0"]
-    lines += [f"v{net} {net} 0 DC {levels[net]}" for net in nets
+    lines += [f"v{net} {net} 0 DC {levels[net]}" for net in dict.fromkeys(nets)
               if net not in ("in", "csa", "vg", "ir", "vdd", "vss", "pd")]
     low, high = levels["in"] - SWEEP_HIGH, levels["in"] - SWEEP_LOW
     lines += [

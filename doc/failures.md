@@ -273,3 +273,87 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** with R_f at 50 units xschem exited with code 10 on `gaspar_reset`, and `make layout` stopped with "CWK must lie over the top of the p-tap ring".
 - **Cause:** the 25 new resistors were placed on the schematic where MFB and its labels already stood, and the taller resistor block put the row above the former CIR slots far below the p-tap ring.
 - **Fix:** the second half of R_f is placed to the right of MFB on the sheet, and CWK is placed as high as the p-tap ring allows. DRC and LVS pass (`signoff run signoff/core.toml --only drc,lvs`).
+
+## Leakage servo: net name shared with the level shift
+
+- **Failed:** the first servo netlist put the servo pair's common source on the level shift's `tail`, so the two circuits shared one node and the replica loop lost its shift.
+- **Cause:** both tails were typed as `tail` in `xschem/draw_amp_reset.py`.
+- **Fix:** the servo's node is `servo_tail`.
+
+## Leakage servo: an nfet pair could not pull hold low
+
+- **Failed:** with an nfet input pair and a pfet mirror, `hold` stayed above the level that turns MLK off, so MLK sank current with no leakage.
+- **Cause:** `in` and `csa` sit near 0.8 to 1.3 V, and the nfet pair's output cannot fall much below its common source.
+- **Fix:** MXA and MXB are pfets with an nfet mirror, so `hold` reaches down to vss.
+
+## Leakage servo: the regular pfet pair starved its tail
+
+- **Failed:** with regular pfets in the pair the tail source had almost no Vsd at ss_cold and the fast state lost its slew.
+- **Cause:** with gates near 0.8 V the regular pfet's Vsg left the tail node close to vdd.
+- **Fix:** MXA and MXB are lvt.
+
+## Leakage servo: MQ on the csa body
+
+- **Failed:** the slow tail, derived from one replica unit, was about a hundred times its design value.
+- **Cause:** MQ had its body on `csa` while MREP, whose gate it shares, had its body on vdd, so MQ saw a lower threshold.
+- **Fix:** MQ has its body on vdd, as MR, MREP and MC.
+
+## MR's well on in drew current after wake
+
+- **Failed:** after wake the servo read a current out of `in` that decayed over hundreds of us, and took it for leakage.
+- **Cause:** MR's well followed `in` through a tie, and charged its capacitance from `in` as `vg` settled.
+- **Fix:** MR and MREP share one n-well on vdd. MWT and the `well` net are gone.
+
+## Leakage servo: the fast state stopped with a step on hold
+
+- **Failed:** a fast state cut off in a few ns stepped `hold` by -17 mV, about 40 % of MLK's current at 1 nA.
+- **Cause:** the fast tail was switched off sharply, and the charge of the pair's common node went into `hold`.
+- **Fix:** the fast state ends as `settle` ramps up, through MTE.
+
+## Leakage servo: slow state at 37 deg
+
+- **Failed:** the slow state kept 37 deg of phase margin at 1 nA.
+- **Cause:** MTE (W1 L0.15) leaked about 160 pA into the tail when off, several times the slow tail, and the mirror that set the slow tail divided by a ratio of wide to narrow devices.
+- **Fix:** the slow tail is MQ's current divided by unit devices (MQD, MQN, MQP, MTS), and MTE was made W0.42 L4. MTE was later shortened again, see below.
+
+## Narrow-device ratios in weak inversion
+
+- **Failed:** a W2 to W0.42 mirror in weak inversion gave a ratio far from 4.8.
+- **Cause:** the narrow-width effect moves the threshold of the W0.42 device, and in weak inversion the current follows the threshold exponentially.
+- **Fix:** every ratio in the slow-tail path is a count of identical units.
+
+## nf above 1 on narrow nfets
+
+- **Failed:** ngspice stopped with "could not find a valid modelname" for a W0.84 nf2 nfet.
+- **Cause:** the kit's bins are chosen by finger width, and W0.42 fingers fall outside the bins of that model.
+- **Fix:** separate unit devices in place of fingers.
+
+## Replica cascode on another body than the replica
+
+- **Failed:** `reset_tracking` at +33 %, +76 % and +18 % at tt, ss_cold and ff_hot with MC on the `csa` body and MREP on vdd.
+- **Cause:** MC and MREP then had different thresholds, so MC's Vsg no longer matched MREP's operating point.
+- **Fix:** MC has its body on vdd. With W0.42 L2 units the error was +10, +50 and -1 %. The ir sink was compressed to 8.1 nA at ss_cold, with `ir` at 57 mV.
+
+## Level shift without compliance at ss_cold
+
+- **Failed:** the Ir sink left saturation at ss_cold with 1 nA, with a shift near 0.2 V at every corner.
+- **Cause:** at ss_cold `irg` is low, and a fixed shift put `ir` near vss.
+- **Fix:** MLB's body is on vdd, so the shift is 0.10 V at ss_cold and 0.21 V at ff_hot, where MC needs it.
+
+## Replica unit at W0.84 L1
+
+- **Failed:** `reset_tracking` at +26, +42 and +11 % at tt, ss_cold and ff_hot.
+- **Cause:** drain-induced barrier lowering at L1 makes the unit's current depend on its Vds, which differs between MR and MREP.
+- **Fix:** W0.84 L2 units, with 18 replicas and 77 cascodes to centre RF: -3.8, +11.2 and -13.1 % (schematic, `signoff sim signoff/gaspar.toml reset --schematic` at each corner).
+
+## Replica loop slow after the window with W0.84 units
+
+- **Failed:** with W0.84 units and no leakage the `wake` bench missed by 2.3 mV and 2.4 % at tt (schematic).
+- **Cause:** the replica and cascode gates doubled the capacitance on `irg`. When the Ir boost ended, `ir` overshot while the level shift (1 uA) slewed `irg`, which rose to 1.2 V and came back only as the 10 nA sink discharged `ir`, about 40 us.
+- **Fix:** MLS at W4.2 for about 2 uA. The same bench then gives 0.71 mV and 0.01 %.
+
+## Leakage servo: a long MTE left the wake off with leakage
+
+- **Failed:** with MTE at W0.42 L4 the wake with 1 nA missed by 10.7 mV and 55.7 % at tt, and by 1.0 mV and 32.8 % with the faster level shift (schematic, wake with leakage).
+- **Cause:** `hold` fell by 13 to 25 mV as the fast tail stopped, while the slow tail (about 20 pA into 2 pF) moves `hold` at only 10 mV/ms, so MR carried tens of pA of the leakage for hundreds of us. MTE's length was the only change against a run that passed, and shorter lengths gave 21 % (L1), 13.6 % (L0.5) and 1.1 % (L0.15).
+- **Fix:** MTE is W0.42 L0.15. Its off current adds to the slow tail, which then takes up the step before the MIP at 40 us. The slow state keeps 56 deg at ff_hot with 1 nA, the tightest of its rows.
