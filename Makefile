@@ -82,29 +82,33 @@ crossings: netlist layout
 
 # LONG RECORDS OF THE MODEL
 # Outside CI. Each runs its steps with signoff sim on bench/model/records.toml,
-# two at a time, and writes doc/NAME.md and doc/NAME.png from what they left,
-# with the result of every step, failures too.
+# one core a corner, and writes doc/NAME.md and doc/NAME.png from
+# what they left, with the result of every step, failures too.
+# RECORD_FLAGS=--schematic simulates the schematics of the drawn core, and the record says so.
 RECORDS := bench/model/records.toml
-RECORD_STEP = ($(SIGNOFF) sim $(RECORDS) $(1) --out build/records/$(2) > build/records/$(2).txt 2>&1; \
-  echo "\`signoff sim $(RECORDS) $(1)\`: exit $$?, log build/records/$(2).txt" > build/records/$(2).status)
+RECORD_FLAGS ?=
+RECORD_STEP = ($(SIGNOFF) sim $(RECORDS) $(1) $(RECORD_FLAGS) --out build/records/$(2) > build/records/$(2).txt 2>&1; \
+  echo "\`signoff sim $(RECORDS) $(1) $(RECORD_FLAGS)\`: exit $$?, log build/records/$(2).txt" > build/records/$(2).status)
+REPORT_FLAGS = $(if $(findstring --schematic,$(RECORD_FLAGS)),--schematic)
 
 .PHONY: charge-sweep enc-cin trim-yield
 
-# $(1) bench, $(2) make target, $(3) and $(4) corners, run side by side
+# $(1) bench, $(2) make target, $(3) corners, RECORD_JOBS of them at a time
+RECORD_JOBS ?= 2
 define CORNER_RECORD
 @mkdir -p build/records && rm -rf build/records/$(1).*
-@$(call RECORD_STEP,$(1) --corner $(3) -j 1 --samples 0,$(1).$(3)) & \
-  $(call RECORD_STEP,$(1) --corner $(4) -j 1 --samples 0,$(1).$(4)); wait
-$(PYTHON) -m gaspar.records report $(2) --command "make $(2)" \
-  $(foreach corner,$(3) $(4),--run build/records/$(1).$(corner)/spec/$(1)/$(corner) \
+@for corner in $(3); do echo $$corner; done | xargs -P $(RECORD_JOBS) -I {} \
+  sh -c '$(call RECORD_STEP,$(1) --corner {} -j 1 --samples 0,$(1).{})'
+$(PYTHON) -m gaspar.records report $(2) --command "make $(2)$(if $(RECORD_FLAGS), RECORD_FLAGS=$(RECORD_FLAGS))" $(REPORT_FLAGS) \
+  $(foreach corner,$(3),--run build/records/$(1).$(corner)/spec/$(1)/$(corner) \
   --status build/records/$(1).$(corner).status)
 endef
 
 charge-sweep: netlist layout
-	$(call CORNER_RECORD,charge_sweep,charge-sweep,tt,ss_cold)
+	$(call CORNER_RECORD,charge_sweep,charge-sweep,tt ss_cold ff_hot)
 
 enc-cin: netlist layout
-	$(call CORNER_RECORD,enc_cin,enc-cin,tt,ff_hot)
+	$(call CORNER_RECORD,enc_cin,enc-cin,tt ff_hot)
 
 trim-yield: netlist layout
 	@mkdir -p build/records && rm -rf build/records/trim_samples* build/records/reset_samples* build/records/trim_yield*

@@ -301,15 +301,24 @@ def reset_deck(header, netlists, vdd, levels):
 
 
 def mr_deck(header, netlists, vdd, levels, vg):
-    """A reset copy with vg held: MR's current against in - csa at vg and at steps below and above it.
+    """A reset copy with vg held: its current from in against in - csa at vg and at steps below and above it,
+    with the current of each junction on in whose body is elsewhere, so that the model can tell MR's
+    channel from those junctions.
 
     A deck of its own, because a DC sweep with other copies beside it needs gmin stepping at every point.
     """
+    from gaspar import junctions
+
     _, body = channel_body()
-    _, nets = instance(body, "gaspar_reset")
+    name, nets = instance(body, "gaspar_reset")
+    found = [device for path in netlists for device in junctions.devices(path, ["gaspar_reset"])]
+    probes = [vector for device, terminal in junctions.input_junctions(found)
+              for vector in junctions.probes(device, f"{name}_v".lower(), terminal)]
+    named = {net for device in found for net in (device.drain, device.source, device.body)}
     lines = preamble(header, netlists, vdd, "* Gaspar model: MR's I-V with vg held")
-    lines += ["* SUPPLIES AND BIAS LINES", "vchannel vdd 0 {vdd}", "vground vss 0 0", "vpd pd 0 0"]
-    lines += [f"v{net} {net} 0 DC {levels[net]}" for net in nets
+    lines += [junctions.GMIN_OPTION, "* SUPPLIES AND BIAS LINES", "vchannel vdd 0 {vdd}", "vground vss 0 0", "vpd pd 0 0"]
+    # The servo's hold and sink ports share one net, so each net gets one source.
+    lines += [f"v{net} {net} 0 DC {levels[net]}" for net in dict.fromkeys(nets)
               if net not in ("in", "csa", "vg", "ir", "vdd", "vss", "pd")]
     low, high = levels["in"] - SWEEP_HIGH, levels["in"] - SWEEP_LOW
     lines += [
@@ -319,10 +328,13 @@ def mr_deck(header, netlists, vdd, levels, vg):
         f"vvg_v vg_v 0 DC {vg}",
         f"vir_v ir_v 0 DC {levels['ir']}",
         ".control",
+        *(f"echo \"missing net {net}\"" for net in sorted(junctions.INPUT_NETS - named)),
+        "save v(csa_v) i(vin_v)",
+        *(f"save {probe}" for probe in dict.fromkeys(probes)),
     ]
     for index, shift in enumerate(GATE_SHIFTS):
         lines += [f"alter vvg_v dc = {vg + shift:.6f}", f"dc vcsa_v {low:.6f} {high:.6f} {SWEEP_STEP}",
-                  f"write mr_{index}.raw v(csa_v) i(vin_v)"]
+                  f"write mr_{index}.raw"]
     return lines + [".endc", ".end"]
 
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from dataclasses import asdict, dataclass
 
@@ -46,9 +47,10 @@ class Parameters:
     c_reset_branch: float       # F, the part of it behind r_reset_branch
     r_reset_branch: float       # Ohm
     mr_offset: float            # V, in - csa at rest
-    mr_voltage: list            # V, in - csa of the MR sweeps
-    mr_gate: list               # V, vg about its level in the MR sweeps
-    mr_current: list            # A, [gate][voltage], from in to csa
+    mr_voltage: list            # V, in - csa of the reset sweeps
+    mr_gate: list               # V, vg about its level in the reset sweeps
+    mr_current: list            # A, [gate][voltage], MR's channel from in to csa
+    junction_current: list      # A, [gate][voltage], junctions on in with the body elsewhere
     replica_slew: float         # V/s, fastest fall of the replica gate
     replica_scale: float        # V, replica gate against csa: exponential scale
     replica_floor: float        # V, lowest vg deviation the Ir sink allows (-inf without one)
@@ -249,8 +251,16 @@ def fit_replica(time, steps, responses, start):
 
 class Channel:
     """The channel's equations: the charge loop with the amplifier's finite gain and its second pole,
-    MR's I-V with the state of vg, the shaper with the core's output resistance in front of it,
-    and the follower."""
+    the reset's I-V with the state of vg, the shaper with the core's output resistance in front of it,
+    and the follower.
+
+    The reset's current from in is MR's channel plus the current of every junction on in whose body is
+    elsewhere. MR saturates near UT / RF and takes little of a large charge before the peak. A junction
+    on in inside a well on csa conducts once a large charge pulls csa some 0.4 V below in, which is what
+    compressed 20 MIP by 19 % at ff_hot while the wake switches sat in such a well (DR28). With every
+    body on vdd the junction term is reverse leakage only, and the large-charge term is the amplifier's
+    gain over its swing: the charge left on the sensor at the peak falls as the gain rises with csa
+    pulled down (M4 deeper in saturation), and grows as csa nears the cascode floor."""
 
     def __init__(self, parameters, sensor=SENSOR):
         p = self.parameters = parameters
@@ -272,9 +282,10 @@ class Channel:
         order = np.argsort(p.mr_gate)
         self.mr_gate = np.asarray(p.mr_gate, dtype=float)[order]
         self.mr_table = np.asarray(p.mr_current, dtype=float)[order]
-        self.mr_rest = self.mr_current(0.0, 0.0)
+        self.junction_table = np.asarray(p.junction_current, dtype=float)[order]
+        self.reset_rest = self.reset_current(0.0, 0.0)
 
-        # output current of the amplifier over its swing: gain falls as csa nears its floor
+        # output current of the amplifier over its swing, the large-charge term
         offsets = np.asarray(p.swing_offset, dtype=float)
         order = np.argsort(offsets)
         offsets, gains = offsets[order], np.asarray(p.swing_gain, dtype=float)[order]
@@ -286,8 +297,8 @@ class Channel:
                                                               * np.diff(grid))])
         self.swing_current -= np.interp(0.0, grid, self.swing_current)
 
-    def mr_current(self, voltage, gate):
-        """Current of MR from in to csa at in - csa = mr_offset + voltage, vg moved by gate.
+    def lookup(self, table, voltage, gate):
+        """Current of a reset table from in to csa at in - csa = mr_offset + voltage, vg moved by gate.
 
         The sweeps are interpolated linearly in voltage and geometrically in gate, since the
         subthreshold current grows exponentially as vg falls."""
@@ -296,11 +307,20 @@ class Channel:
         gate = float(np.clip(gate, self.mr_gate[0], self.mr_gate[-1]))
         upper = int(np.clip(np.searchsorted(self.mr_gate, gate), 1, len(self.mr_gate) - 1))
         weight = (gate - self.mr_gate[upper - 1]) / (self.mr_gate[upper] - self.mr_gate[upper - 1])
-        low = np.interp(voltage, self.mr_voltage, self.mr_table[upper - 1])
-        high = np.interp(voltage, self.mr_voltage, self.mr_table[upper])
+        low = np.interp(voltage, self.mr_voltage, table[upper - 1])
+        high = np.interp(voltage, self.mr_voltage, table[upper])
         if low * high > 0:
             return low * (high / low) ** weight
         return low + weight * (high - low)
+
+    def mr_current(self, voltage, gate):
+        return self.lookup(self.mr_table, voltage, gate)
+
+    def junction_current(self, voltage, gate):
+        return self.lookup(self.junction_table, voltage, gate)
+
+    def reset_current(self, voltage, gate):
+        return self.mr_current(voltage, gate) + self.junction_current(voltage, gate)
 
     def feedback_conductance(self):
         """Small-signal conductance of MR at rest (1 / RF)."""
@@ -311,15 +331,15 @@ class Channel:
         """Currents into the nodes and rates of the other states, for capacitance @ d(state)/dt."""
         p = self.parameters
         v_in, v_csa, v_cr, v_mid, v_sh, v_branch, i_gm, v_gate, v_vg = state
-        i_mr = self.mr_current(v_in - v_csa, v_vg) - self.mr_rest
+        i_reset = self.reset_current(v_in - v_csa, v_vg) - self.reset_rest
         i_out = np.interp(v_csa, self.swing_grid, self.swing_current)
         half = 2 / p.r2
         floor = 1.0 if not np.isfinite(p.replica_floor) else -np.expm1(-(v_gate - p.replica_floor) / 0.01)
         follow = np.exp(np.clip((v_csa - v_gate) / p.replica_scale, -60, 30))
         i_branch = (v_csa - v_branch) / p.r_reset_branch
         return np.array([
-            -i_mr,
-            i_mr - i_gm - i_out - i_branch,
+            -i_reset,
+            i_reset - i_gm - i_out - i_branch,
             -v_cr / p.r1 - half * (v_cr - v_mid),
             half * (v_cr - v_mid) - half * (v_mid - v_sh),
             half * (v_mid - v_sh),
@@ -468,7 +488,7 @@ def baseline_table(log_text):
 
 def extract(folder, levels, logs, temperature):
     """Parameters from the raw files and logs of the block runs in folder."""
-    from gaspar import blocks, rawfile
+    from gaspar import blocks, junctions, rawfile
 
     def plot(name):
         return rawfile.read_plot(os.path.join(folder, name))
@@ -494,14 +514,19 @@ def extract(folder, levels, logs, temperature):
     found["c_reset_csa"], found["c_reset_branch"], found["r_reset_branch"] = fit_branch(reset.scale.real,
                                                                                          -reset["i(vcsa_q)"])
 
-    voltage, currents = None, []
+    voltage, currents, junction_currents = None, [], []
     for index in range(len(blocks.GATE_SHIFTS)):
         sweep = plot(f"mr_{index}.raw")
         order = np.argsort(levels["in"] - sweep["v(csa_v)"])
         voltage = (levels["in"] - sweep["v(csa_v)"])[order]
-        currents.append(list(-sweep["i(vin_v)"][order]))
+        total = -sweep["i(vin_v)"][order]
+        junction = (np.zeros_like(total) + junctions.recorded_outflow(sweep))[order]
+        currents.append(list(total - junction))
+        junction_currents.append(list(junction))
     found["mr_offset"] = levels["in"] - levels["csa"]
-    found["mr_voltage"], found["mr_gate"], found["mr_current"] = list(voltage), list(blocks.GATE_SHIFTS), currents
+    found["mr_voltage"], found["mr_gate"] = list(voltage), list(blocks.GATE_SHIFTS)
+    found["mr_current"], found["junction_current"] = currents, junction_currents
+    notes["missing_nets"] = re.findall(r"^missing net (\w+)", logs.get("mr", ""), re.MULTILINE)
 
     steps = plot("reset_tran.raw")
     fit = fit_replica(steps.scale, [blocks.SMALL_STEP, blocks.LARGE_STEP], [steps["v(vg_s)"], steps["v(vg_l)"]],
@@ -600,6 +625,12 @@ def main(argv=None):
           f"{(channel.c_in + parameters.cf) / (parameters.cf * parameters.gm) / 1e3:.0f} kOhm, "
           f"buffer gain {parameters.buffer_gain:.4f}, baseline at 1000b {parameters.baseline[8]:.4f} V "
           f"({(parameters.baseline[8] - args.vdd / 2) * 1e3:+.2f} mV from vdd/2)")
+    print("note: reset current from in with vg held, MR's channel and the junctions: " + ", ".join(
+        f"{1e12 * channel.mr_current(drop, 0.0):.3g} and {1e12 * channel.junction_current(drop, 0.0):.3g} pA "
+        f"with csa {drop:.1f} V below its level" for drop in (0.0, 0.3, 0.6)))
+    if notes["missing_nets"]:
+        print(f"note: the reset's netlist has no net {', '.join(notes['missing_nets'])} (an extraction that LVS "
+              "did not match), so the junctions on it count as MR's")
     return 0
 
 

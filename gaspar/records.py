@@ -13,6 +13,7 @@ from gaspar import blocks, model, trim
 
 SWEEP_MIPS = [0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 7.5, 9, 10, 12.5, 15, 17.5, 20]
 SPOT_MIPS = [5, 10, 20]
+DROPS = [0.3, 0.6]               # V of csa below its level at which the reset's current is recorded
 RECOVERY_STOP = 200e-6
 RECOVERY_LIMIT = 1e-3            # V, baseline back within 1 mV
 SENSORS_PF = [0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
@@ -82,6 +83,9 @@ def charge_sweep():
         "transistor": {"mips": sorted(spots), "peak_mv": [-spots[key][0] * 1e3 for key in sorted(spots)],
                        "tpeak_us": [spots[key][1] * 1e6 for key in sorted(spots)],
                        "recovery_us": transistor_recovery * 1e6},
+        "reset": {"drop_v": DROPS, "mr_pa": [channel.mr_current(drop, 0.0) * 1e12 for drop in DROPS],
+                  "junction_pa": [channel.junction_current(drop, 0.0) * 1e12 for drop in DROPS]},
+        "amplifier": {"offset_v": parameters.swing_offset, "gain": parameters.swing_gain},
     })
     print(f"model_inl_pct = {inl:.4f}")
     print(f"model_recovery_us = {recovery * 1e6:.2f}")
@@ -288,10 +292,41 @@ def report_charge_sweep(records, command, statuses):
     worst = max(abs(100 * (dict(zip(record["model"]["mips"], record["model"]["peak_mv"]))[mips] / peak - 1))
                 for record in records for mips, peak in zip(record["transistor"]["mips"], record["transistor"]["peak_mv"])
                 if mips in record["model"]["mips"])
+    lines += ["", "The reset's current from `in` with `vg` held at its level, as the model takes it from its DC sweeps: "
+              "MR's channel, and the current of the junctions on `in` whose body is elsewhere (MR's first unit, "
+              "MWK and MLK). A negative junction current is reverse leakage into `in`.", "",
+              "| corner | csa below its level (V) | MR (pA) | junctions (pA) |", "|---|---|---|---|"]
+    for record in records:
+        if "reset" in record:
+            part = record["reset"]
+            lines += [f"| {record['corner']} | {drop:g} | {mr:.3g} | {junction:.3g} |"
+                      for drop, mr, junction in zip(part["drop_v"], part["mr_pa"], part["junction_pa"])]
+    swings = [record for record in records if "amplifier" in record]
+    if swings:
+        offsets = [-0.6, -0.4, -0.2, 0.0]
+        lines += ["", "The amplifier's open-loop gain at 1 kHz with `csa` held below its level, as the model takes it "
+                  "from the amplifier's block run. A gain that rises as `csa` falls leaves a smaller share of a "
+                  "large charge on the sensor at the peak, and a gain that falls near the cascode floor a larger one.",
+                  "", "| corner | " + " | ".join(f"csa {offset:+.1f} V" for offset in offsets) + " |",
+                  "|---|" + "---|" * len(offsets)]
+        for record in swings:
+            part = record["amplifier"]
+            order = np.argsort(part["offset_v"])
+            grid, gains = np.asarray(part["offset_v"])[order], np.asarray(part["gain"])[order]
+            lines.append(f"| {record['corner']} | " + " | ".join(f"{np.interp(offset, grid, gains):.0f}"
+                                                               for offset in offsets) + " |")
+    apart = max(abs(record["model"]["recovery_us"] - record["transistor"]["recovery_us"]) for record in records)
+    lines += ["", "The peak per MIP at 20 MIP against the one-MIP peak:", "",
+              "| corner | model (%) | transistors (%) |", "|---|---|---|"]
+    for record in records:
+        modelled = dict(zip(record["model"]["mips"], record["model"]["peak_mv"]))
+        measured = dict(zip(record["transistor"]["mips"], record["transistor"]["peak_mv"]))
+        lines.append(f"| {record['corner']} | {100 * (modelled[20] / (20 * modelled[1]) - 1):+.2f} | "
+                     f"{100 * (measured[20] / (20 * measured[1]) - 1):+.2f} |")
     lines += ["", f"- The model's peaks are within {worst:.1f} % of the transistors' at every spot check.",
-              "- MR enters the model through DC sweeps with `vg` held, which leave out MR's well. Within a pulse "
-              "the well follows `vg` and is recharged from `in`, so the transistor's tail after the peak is "
-              "faster than the model's, which shows most in the recovery at ss_cold (see `doc/failures.md`)."]
+              "- MR enters the model through DC sweeps with `vg` held, which leave out the replica's state after "
+              f"a large charge, so the recovery is the model's weakest figure, up to {apart:.1f} us from the "
+              "transistors'."]
     return lines + [""], lambda axes: plot_charge_sweep(axes, records)
 
 
@@ -398,7 +433,7 @@ REPORTS = {"charge-sweep": ("charge_sweep", report_charge_sweep, "Model charge s
            "trim-yield": ("trim_yield", report_trim_yield, "Model trim yield")}
 
 
-def report(kind, runs, command, statuses, output):
+def report(kind, runs, command, statuses, output, schematic=False):
     name, build, title = REPORTS[kind]
     records = load([os.path.join(run, f"{name}.json") for run in runs])
     markdown, png = os.path.join(output, f"{name}.md"), os.path.join(output, f"{name}.png")
@@ -407,9 +442,11 @@ def report(kind, runs, command, statuses, output):
         lines, draw = build(records, command, statuses)
         figure(png, draw, f"{title}: lines from the model, points from transistors")
         lines += [f"![{title}, lines from the model and points from transistors]({name}.png)", "",
-                  "Transistor figures come from the extracted `gaspar_amp` and `gaspar_reset` (capacitance only) "
-                  "with the other leaves as schematics. The model's parameters come from block simulations of "
-                  "the same netlists at the same corner.", ""]
+                  ("Transistor figures come from the schematics of every leaf (`signoff sim --schematic`). "
+                   if schematic else
+                   "Transistor figures come from the extracted `gaspar_amp` and `gaspar_reset` (capacitance only) "
+                   "with the other leaves as schematics. ")
+                  + "The model's parameters come from block simulations of the same netlists at the same corner.", ""]
     else:
         lines = [f"# {title}", "", "No record was written, so the steps below must be read for the failure.", ""]
     lines += ["## Run", "", f"Made by `{command}`, which ran these steps:", "", "| step | result |", "|---|---|"]
@@ -434,6 +471,7 @@ def main(argv=None):
     report_parser.add_argument("--status", action="append", default=[], help="status file of a step")
     report_parser.add_argument("--command", required=True)
     report_parser.add_argument("--output", default="doc")
+    report_parser.add_argument("--schematic", action="store_true", help="the runs simulated the schematics")
     args = parser.parse_args(argv)
     if args.what == "charge-sweep":
         return charge_sweep()
@@ -441,7 +479,7 @@ def main(argv=None):
         return enc_cin()
     if args.what == "trim-yield":
         return trim_yield(args.trim, args.reset)
-    return report(args.kind, args.run, args.command, args.status, args.output)
+    return report(args.kind, args.run, args.command, args.status, args.output, args.schematic)
 
 
 if __name__ == "__main__":

@@ -140,7 +140,8 @@ def linear_channel(gm=50e-3):
         swing_offset=[-1.0, 0.0, 0.5], swing_gain=[5e4, 5e4, 5e4], noise_white=64e-18, noise_flicker=0.0,
         cf=20e-15, c_reset_in=10e-15, c_reset_csa=100e-15, c_reset_branch=1e-15, r_reset_branch=1e6,
         mr_offset=0.0, mr_voltage=voltage.tolist(), mr_gate=[-0.1, 0.0, 0.1],
-        mr_current=[(voltage / 1e9).tolist()] * 3, replica_slew=1.0, replica_scale=1.0,
+        mr_current=[(voltage / 1e9).tolist()] * 3, junction_current=[[0.0] * voltage.size] * 3,
+        replica_slew=1.0, replica_scale=1.0,
         replica_floor=-np.inf, filter_time=1e-3, parallel_frequency=[1.0, 1e9], parallel_noise=[4e-15, 4e-15],
         c1=1e-12, r1=0.9e6, r2=1.8e6, c2=0.5e-12, cp=0.04e-12,
         c_shaper_csa=30e-15, buffer_gain=0.95, shaper_noise=50e-6, baseline=[0.9] * 16)
@@ -159,6 +160,17 @@ def test_linear_channel_is_linear_and_rf_is_read_back():
     large, _ = channel.peak(40000)
     assert large == pytest.approx(10 * small, rel=1e-3)
     assert 1 / channel.feedback_conductance() == pytest.approx(1e9, rel=1e-6)
+
+
+def test_junction_on_the_input_side_compresses_only_large_charges():
+    parameters = linear_channel()
+    voltage = np.asarray(parameters.mr_voltage)
+    diode = (1e-15 * np.expm1(np.clip(voltage, 0, None) / 0.04)).tolist()
+    leaky = model.Parameters(**{**vars(parameters), "junction_current": [diode] * 3})
+    clean, leaking = model.Channel(parameters), model.Channel(leaky)
+    assert leaking.peak(4000)[0] == pytest.approx(clean.peak(4000)[0], rel=1e-3)
+    assert abs(leaking.peak(80000)[0]) < 0.98 * abs(clean.peak(80000)[0])
+    assert 1 / leaking.feedback_conductance() == pytest.approx(1e9, rel=1e-6)
 
 
 def test_enc_terms_follow_their_densities():

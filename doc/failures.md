@@ -264,9 +264,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Peak compressed above 10 MIP at ff_hot
 
-- **Failed:** at ff_hot a 20 MIP charge gives 138.1 mV at 0.641 us, 6.91 mV per MIP against 8.51 mV for one MIP (transistor pulse of the whole channel, extracted core). The model gives 6.99 mV per MIP there and an integral nonlinearity of 12.1 % to 20 MIP, against the 1 % of the stretch row `charge_inl` (`signoff sim` of the `model` bench at ff_hot). At tt and ss_cold the transistors stay within 0.5 % (`make charge-sweep`).
-- **Cause:** with `csa` 0.6 V below `in` and `vg` held at its level, the reset copy at ff_hot draws 77.7 nA from `in`, where MR saturates near 40 pA at tt, and MR's well sits 0.21 V below `in` (operating point of the reset copy in the `model` bench's MR deck). So once `csa` has fallen by more than about 0.3 V, the charge starts to leave Cf before the peak.
-- **Fix:** open. No limit covers charges above one MIP, and the stretch row prints the model's figure at ff_hot.
+- **Failed:** at ff_hot a 20 MIP charge gave 138.1 mV at 0.641 us, 6.91 mV per MIP against 8.51 mV for one MIP (transistor pulse of the whole channel, extracted core). The model gave 6.99 mV per MIP there and an integral nonlinearity of 12.1 % to 20 MIP, against the 1 % of the stretch row `charge_inl`. At tt and ss_cold the transistors stayed within 0.5 %.
+- **Cause:** the wake switches MWK and MWS sat in a well of their own on `csa`, with their p+ on `in` and on MR's well. The 20 MIP charge pulled `csa` down to 0.80 V with `in` at 1.31 V, so both junctions were forward-biased by 0.5 V and took 7.4 fC of the 12.8 fC between 2 and 6 us. With the two bodies moved to vdd the same run gave 8.68 mV per MIP. MR was blamed at first, because the reset copy of the model's MR deck drew 77.7 nA from `in` with `csa` 0.6 V down. That current was the switches' junctions in the same copy, since MR's channel saturates near 40 pA.
+- **Fix:** MWK has its body on vdd and MWS is gone, so no junction of a switch on `in` or `csa` can be forward-biased by a large charge. The `junctions` bench holds the charge through the junctions of every switch below 1 % of the signal at 5, 10 and 20 MIP with 0 and 1 nA and at 20 MIP in power-down. The largest is 0.032 % at ff_hot (reverse leakage of the MQD mirror moving with its bias), on the schematics. The model takes the junctions on `in` apart from MR's channel. A 20 MIP charge now reads 2.6 % above 20 one-MIP peaks at ff_hot on the schematics, which is set by the amplifier's gain over its swing and not by any junction.
 
 ## R_f at 50 units: schematic and layout slips
 
