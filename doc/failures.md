@@ -357,3 +357,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Failed:** with MTE at W0.42 L4 the wake with 1 nA missed by 10.7 mV and 55.7 % at tt, and by 1.0 mV and 32.8 % with the faster level shift (schematic, wake with leakage).
 - **Cause:** `hold` fell by 13 to 25 mV as the fast tail stopped, while the slow tail (about 20 pA into 2 pF) moves `hold` at only 10 mV/ms, so MR carried tens of pA of the leakage for hundreds of us. MTE's length was the only change against a run that passed, and shorter lengths gave 21 % (L1), 13.6 % (L0.5) and 1.1 % (L0.15).
 - **Fix:** MTE is W0.42 L0.15. Its off current adds to the slow tail, which then takes up the step before the MIP at 40 us. The slow state keeps 56 deg at ff_hot with 1 nA, the tightest of its rows.
+
+## 20 MIP reads high at ff_hot
+
+- **Failed:** at ff_hot a 20 MIP charge gives 9.772 mV per MIP against 9.528 mV for one MIP, +2.56 % against the 2 % of the row `charge_linearity` (schematics, `signoff sim signoff/gaspar.toml charge --corner ff_hot --schematic`). With 1 nA it is +1.85 %, and at tt and ss_cold the row holds.
+- **Cause:** at the peak about 8 % of a one-MIP charge is still on the sensor, since the loop's gain is finite. The amplifier's open-loop gain rises from 2,560 at rest to 5,160 with `csa` 0.6 V down, so a large charge leaves a smaller share behind. Holding `vg` with 10 uF changed nothing, so MR is not the cause, and no junction of a switch passes more than 0.03 % of the charge.
+- **Attempts:** M4, the output branch's load, was resized at the same W/L in the whole channel at ff_hot: W8 L8 gave +2.92 %, W4 L4 +3.15 % and W1 L1 +6.16 %, so W2 L2 as built is the best of them (schematics, the same bench on a copy of the tree).
+- **Fix:** open. The row is listed in `signoff/pending` with the figure of the CI run. A gain that does not move with the output level (a cascoded load, with its own bias line) is the next step, and it changes the drawn amplifier.
