@@ -44,13 +44,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Metal2 up to metal4 at (x, y), on a metal3 pad of the minimum area
-proc stack {x y} {
-    via2 $x $y
-    via3 $x $y
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
 # A device from the kit's generator with its origin at (x, y)
 proc device {name kind x y args} {
     set params [sky130::sky130_fd_pr__${kind}_defaults]
@@ -267,12 +260,12 @@ proc resistors {name x y length count} {
     getcell $def 90 child 0 0 parent ${x}um ${y}um
     identify $name
 }
-
-# Vertical trunks on metal1 beside the blocks, one for each net in the dict
-# trunk; tap lands a via1 on one, link brings metal2 from (x, y) to it.
+# Vertical trunks on metal3 at the two sides of the cell, one for each net
+# in the dict trunk. tap lands a via2 on one, link brings metal2 from (x, y)
+# to it, and plate brings metal4 from (x, y) down to it through a via3.
 proc tap {net y} {
     global trunk taps
-    via1 [dict get $trunk $net] $y
+    via2 [dict get $trunk $net] $y
     dict lappend taps $net $y
 }
 
@@ -283,142 +276,159 @@ proc link {net x y} {
     tap $net $y
 }
 
-proc trunks {bottom ports} {
+proc plate {net x y} {
+    global trunk taps
+    set xt [dict get $trunk $net]
+    wire m4 0.4 $x $y $xt $y
+    via3 $xt $y
+    dict lappend taps $net $y
+}
+
+# Each trunk runs from its lowest tap to its highest, and the trunk of a
+# port on to the top edge, where it is labelled.
+proc trunks {top ports} {
     global trunk taps
     dict for {net ys} $taps {
         set x [dict get $trunk $net]
         if {$net in $ports} {
-            lappend ys $bottom
-            pin $net m1 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$bottom + 0.35}]
+            lappend ys [expr {$top - 0.15}]
+            pin $net m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
         }
-        wire m1 0.3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+        wire m3 0.3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
     }
 }
 
-# A row of fingers from the generator with strip 0 at x0 and the gate
-# contacts on top. strips and gates name the net of each strip and each
-# gate; "" leaves a strip open, and a net in rise only gets a via1 on its
-# strip. Every other net runs down on metal1 to its own metal2 bus in the
-# channel below the row, in the slot of its place in order (0.46 um apart from
-# bus0). A bus of the ring's net ends on the nearer side of the ring, any
-# other on the trunk of its net.
-proc fingers {name kind x0 y w l strips gates ring xl xr bus0 order {rise {}}} {
-    global trunk
-    set nf [llength $gates]
-    set pitch [expr {$l + 0.29}]
-    device $name $kind [expr {$x0 + $nf * $pitch / 2.0}] $y w $w l $l nf $nf botc 0
-    if {[string match n* $kind]} {
-        set centre [expr {$y - 0.155}]
-        set gate1 [expr {$centre + $w / 2.0 + 0.16}]
-    } else {
-        set centre [expr {$y - 0.18}]
-        set gate1 [expr {$centre + $w / 2.0 + 0.205}]
+# A tap line along x at height y, from x1 to x2
+proc tapline {tap contact x1 x2 y} {
+    foreach {layer half} [list $tap 0.205 li 0.165 m1 0.165] {
+        rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
-    set gate2 [expr {$gate1 + 0.23}]
-    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+    }
+}
+
+# A row of devices from the generator, left to right from strip x, each
+# one {name kind w l strips gates gap well}: strips and gates name the net
+# of each strip and each gate ("" leaves an inner strip of a series chain
+# open), gap is the distance from the last strip of the one before (1.5 um
+# unless given), and a pfet with a well net sits in an n-well of its own
+# with a tap on that net left of strip 0. The diffusions share their lower
+# edge. Every net runs down on metal1 to its own metal2 bus in the channel
+# below, 0.5 um apart and in the order given (others follow), and a bus
+# with a trunk ends on it. Returns the top of the gate contacts.
+proc row {floor x specs {order {}}} {
+    global trunk
+    set used {}
+    foreach spec $specs {
+        lassign $spec name kind w l strips gates gap well
+        foreach net [list {*}$strips {*}$gates $well] {
+            if {$net ne "" && $net ni $used} {lappend used $net}
+        }
+    }
+    set nets {}
+    foreach net [list {*}$order {*}$used] {
+        if {$net in $used && $net ni $nets} {lappend nets $net}
+    }
+    set bus0 [expr {$floor + 0.6 + 0.5 * ([llength $nets] - 1)}]
+    set bottom [expr {$bus0 + 0.46}]
+    set top $bottom
     set points [dict create]
 
-    # Gates in runs of one net
-    set first 0
-    for {set k 1} {$k <= $nf} {incr k} {
-        if {$k < $nf && [lindex $gates $k] eq [lindex $gates $first]} continue
-        set net [lindex $gates $first]
-        set left [expr {$x0 + ($first + 0.5) * $pitch - $half}]
-        set right [expr {$x0 + ($k - 0.5) * $pitch + $half}]
-
-        # A short gate leaves no room between the strips, so its contact is
-        # carried past the last strip.
-        if {$pitch >= 0.75} {
-            set x [expr {$x0 + ($first + 0.5) * $pitch}]
+    set x0 $x
+    foreach spec $specs {
+        lassign $spec name kind w l strips gates gap well
+        if {$gap eq ""} {set gap 1.5}
+        if {$spec ne [lindex $specs 0]} {set x0 [expr {$x + $gap}]}
+        if {$well ne ""} {set x0 [expr {$x0 + 0.8}]}
+        set nf [llength $gates]
+        set pitch [expr {$l + 0.29}]
+        set centre [expr {$bottom + $w / 2.0}]
+        if {[string match n* $kind]} {
+            set gate1 [expr {$centre + $w / 2.0 + 0.16}]
+            device $name $kind [expr {$x0 + $nf * $pitch / 2.0}] [expr {$centre + 0.155}] w $w l $l nf $nf botc 0
         } else {
-            set x [expr {$x0 + $k * $pitch + 0.45}]
-            set right [expr {$x + 0.115}]
+            set gate1 [expr {$centre + $w / 2.0 + 0.205}]
+            device $name $kind [expr {$x0 + $nf * $pitch / 2.0}] [expr {$centre + 0.18}] w $w l $l nf $nf botc 0
         }
-        dict lappend points $net [list $x [expr {$gate1 + 0.115}]]
-        rect m1 $left $gate1 $right $gate2
-        set first $k
-    }
+        set gate2 [expr {$gate1 + 0.23}]
+        set top [expr {max($top, $gate2 + 0.05)}]
+        set half [expr {max($l / 2.0 - 0.02, 0.145)}]
 
-    # Strips
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strips $k]
-        if {$net ne ""} {
-            dict lappend points $net [list [expr {$x0 + $k * $pitch}] $centre]
+        # Gates in runs of one net
+        set first 0
+        for {set k 1} {$k <= $nf} {incr k} {
+            if {$k < $nf && [lindex $gates $k] eq [lindex $gates $first]} continue
+            set net [lindex $gates $first]
+            set left [expr {$x0 + ($first + 0.5) * $pitch - $half}]
+            set right [expr {$x0 + ($k - 0.5) * $pitch + $half}]
+
+            # A short gate leaves no room between the strips, so its contact is
+            # carried past the last strip.
+            if {$pitch >= 0.75} {
+                set xg [expr {$x0 + ($first + 0.5) * $pitch}]
+            } else {
+                set xg [expr {$x0 + $k * $pitch + 0.45}]
+                set right [expr {$xg + 0.115}]
+            }
+            dict lappend points $net [list $xg [expr {$gate1 + 0.115}]]
+            rect m1 $left $gate1 $right $gate2
+            set first $k
+        }
+
+        # Strips
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips $k]
+            if {$net ne ""} {
+                dict lappend points $net [list [expr {$x0 + $k * $pitch}] $centre]
+            }
+        }
+        set x [expr {$x0 + $nf * $pitch}]
+
+        # Well of its own, tapped left of the diffusion
+        if {$well ne ""} {
+            set xt [expr {$x0 - 0.8}]
+            set y2 [expr {$bottom + max($w, 0.8)}]
+            foreach {layer half} {nsd 0.205 li 0.165 m1 0.165} {
+                rect $layer [expr {$xt - $half}] $bottom [expr {$xt + $half}] $y2
+            }
+            foreach layer {nsc mcon} {
+                rect $layer [expr {$xt - 0.085}] [expr {$bottom + 0.2}] [expr {$xt + 0.085}] [expr {$y2 - 0.2}]
+            }
+            dict lappend points $well [list $xt [expr {($bottom + $y2) / 2.0}]]
+            rect nwell [expr {$xt - 0.6}] [expr {$bottom - 0.5}] [expr {$x + 0.55}] [expr {$gate2 + 0.3}]
         }
     }
 
     # Buses
     dict for {net list} $points {
-        if {$net in $rise} {
-            foreach point $list {via1 {*}$point}
-            continue
-        }
-        if {$net ni $order} {lappend order $net}
-        set ybus [expr {$bus0 - 0.46 * [lsearch $order $net]}]
+        set ybus [expr {$bus0 - 0.5 * [lsearch $nets $net]}]
         set xs {}
         foreach point $list {
-            lassign $point x top
-            wire m1 0.23 $x $top $x $ybus
-            via1 $x $ybus
-            lappend xs $x
+            lassign $point xp yp
+            wire m1 0.23 $xp $yp $xp $ybus
+            via1 $xp $ybus
+            lappend xs $xp
+        }
+        if {[dict exists $trunk $net]} {
+            lappend xs [dict get $trunk $net]
+            tap $net $ybus
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {$net eq $ring} {
-            if {$x1 - $xl < $xr - $x2} {set x1 $xl} else {set x2 $xr}
-            via1 [expr {$x1 == $xl ? $xl : $xr}] $ybus
-        } elseif {[dict exists $trunk $net]} {
-            set x1 [expr {min($x1, [dict get $trunk $net])}]
-            set x2 [expr {max($x2, [dict get $trunk $net])}]
-            tap $net $ybus
-        }
         if {$x2 > $x1} {wire m2 0.3 $x1 $ybus $x2 $ybus}
     }
-}
-
-# Rows of unit fingers, perrow to a row, that snake through a list of
-# strips: each row repeats the last strip of the one before. A dummy closes
-# each row end, all its terminals on the end strip's net so that LVS drops
-# it. Inner nodes of a series chain (named node*) are wired only at the row
-# ends, where a short trunk joins them to the next row. Every fourth channel
-# holds a well tap line, which keeps the diffusion within 15 um of a tap.
-proc unitrows {prefix strips gates ring x0 y0 l perrow pitch xl xr order {rise {}}} {
-    global trunk
-    set rows [expr {([llength $gates] + $perrow - 1) / $perrow}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set a [expr {$r * $perrow}]
-        set s [lrange $strips $a [expr {$a + $perrow}]]
-        set g [lrange $gates $a [expr {$a + $perrow - 1}]]
-        if {$r % 2} {
-            set s [lreverse $s]
-            set g [lreverse $g]
-        }
-        set s [list [lindex $s 0] {*}$s [lindex $s end]]
-        set g [list [lindex $s 0] {*}$g [lindex $s end]]
-        for {set k 2} {$k < [llength $s] - 2} {incr k} {
-            if {[string match node* [lindex $s $k]]} {lset s $k ""}
-        }
-        foreach k {0 end} x [list [expr {$xl - 1.2}] [expr {$xr + 1.2}]] {
-            if {[string match node* [lindex $s $k]]} {dict set trunk [lindex $s $k] $x}
-        }
-        set y [expr {$y0 - $r * $pitch}]
-        fingers $prefix$r pfet_01v8_lvt $x0 $y 0.42 $l $s $g $ring $xl $xr [expr {$y - 0.85}] $order $rise
-        if {$r % 4 == 3 && $r < $rows - 1} {
-            set yt [expr {$y - 1.3}]
-            rect nsd $xl [expr {$yt - 0.205}] $xr [expr {$yt + 0.205}]
-            rect li $xl [expr {$yt - 0.165}] $xr [expr {$yt + 0.165}]
-            rect nsc [expr {$xl + 0.4}] [expr {$yt - 0.085}] [expr {$xr - 0.4}] [expr {$yt + 0.085}]
-        }
-    }
-    return [expr {$y0 - ($rows - 1) * $pitch}]
+    return $top
 }
 
 # GASPAR_RESET
-# One row of the MWT and MR units in the `well` well, with MWK and MWS over
-# it, then the MC, MREP and MC units and MSW in the `csa` well. The vdd well,
-# the level shift, the nfets and the resistors follow, with the MIM caps over
-# the resistors and rows. Nets leave the blocks on metal2 to metal1 trunks on
-# either side.
+# Floorplan, bottom to top:
+# - RFLT, RZ and RWK across the width, under MIMs on a vss sheet
+#   (CFLT CWK, CS CIRD, CF CST)
+# - nfet row, MLA and MSW wells at its end
+# - vdd n-well: MWC, then MWK MPU MSC, servo and level shift, two MC rows
+# - MR MQ and MREP in one row, dummies at both ends
+# Metal3 trunks at both sides, ports on the top edge.
 proc draw_gaspar_reset {} {
     global trunk taps
     set trunk [dict create]
@@ -427,260 +437,55 @@ proc draw_gaspar_reset {} {
     load gaspar_reset
 
     # SIZES
-    set unitl 2.0          ;# L of the MR, MWT, MREP and MC unit (W 0.42)
-    set nr 20              ;# MR units, in to csa
-    set nwt 5              ;# MWT units, in to well
-    set nrep 20            ;# MREP units in parallel
-    set nc 85              ;# MC units in parallel
-    set switchl 0.5        ;# MWK and MWS
-    set mswwidth 4.0       ;# MSW
-    set mswl 1.0
-    set mswf 8             ;# MSW fingers, W 0.5 each to fit a row of units
-    set mpul 0.5           ;# MPU, W 1
-    set nwc 4              ;# MWC units, L 20
-    set wcl 20.0
-    set mwil 4.0           ;# MWI
-    set mlxw 1.0           ;# MLX
-    set mlxl 0.5
-    set mlsw 2.1           ;# MLS
-    set mlsl 8.0
-    set pairw 4.0          ;# finger of MLA (2) and MLB (18)
-    set pairl 2.0
-    set nla 2
-    set nlb 18
-    set mlnw 1.0           ;# finger of MLN1 and MLN2, four each
-    set mlnl 2.0
-    set mpdl 2.0           ;# MPD
-    set mfbl 0.15          ;# MFB and MLD
-    set mwdl 0.15          ;# MWD
-    set mwjl 4.0           ;# MWJ
+    set unitw 0.84         ;# MR, MREP, MC and MQ unit
+    set unitl 2.0
+    set nr 20              ;# MR units in series, in to csa
+    set nrep 18            ;# MREP units in parallel
+    set nc 77              ;# MC units in parallel, over two rows
+    set nramp 4            ;# MWC and MSC units in series
+    set wcl 20.0           ;# MWC
+    set mscl 20.0          ;# MSC
+    set ndiode 10          ;# MQD units
+    set nqp 4              ;# MQP units
+    set nlb 9              ;# MLB fingers, W 4 each
+    set mlbw 4.0
     set resl 90.0          ;# res_high_po_0p35 unit
     set nflt 50            ;# RFLT units, irg to vg
     set nwk 20             ;# RWK units, wakemid to csa
+    set nzero 25           ;# RZ units, hold to integ
+    set ncs 2              ;# CS units, 1 pF each
+    set ncst 2             ;# CST units, 1 pF each
     set cfside 3.01        ;# CF
-    set capside 22.2       ;# CFLT and CWK
+    set capside 22.2       ;# CFLT, CWK, CS and CST
     set cirdside 12.0      ;# CIRD
-    set perrow 38          ;# active units in a row of the array
-    set rowpitch 3.0
 
-    # Outline: the rings of every block share their sides
-    set pitch [expr {$unitl + 0.29}]
-    set rowwidth [expr {($perrow + 2) * $pitch}]
-    set vddwidth [expr {$nwc * ($wcl + 0.29) + $mwil + $mpul + 3.58}]
-    set width [expr {max($rowwidth, $resl + 4.56, $vddwidth) + 2.4}]
-    set xl 0.0
-    set xr $width
-    set x0 [expr {($width - $rowwidth) / 2.0}]
-    set xla [expr {$x0 - 1.2}]
-    set xra [expr {$x0 + $rowwidth + 1.2}]
-    foreach {net offset} {vg 1.9 wakemid 2.6 vbp 3.3} {
-        dict set trunk $net [expr {$xl - $offset}]
+    # Trunks, outermost first. in and csa keep to the left, apart and away
+    # from hold, since wiring between them adds to CF.
+    set x 0.6
+    foreach net {in pd pdb fast vbp sink settleb wakeb csa wakemid integ irg vg vss} {
+        dict set trunk $net $x
+        set x [expr {$x + 0.7}]
     }
-    foreach {net offset} {csa 1.9 wake 2.6 replica 3.3 replica_drain 4.0 ir 4.7 irg 5.4 pd 6.1 wakeb 6.8 pdb 7.5 fast 8.2 shiftn 8.9} {
-        dict set trunk $net [expr {$xr + $offset}]
+    set x 98.9
+    foreach net {vdd hold ir wake settle replica_drain replica slow_tap slow_ref servo_a shift} {
+        dict set trunk $net $x
+        set x [expr {$x - 0.7}]
     }
 
-    # Well `well`: MWT and MR in series from in, one chain of strips, in a
-    # ring no wider than the chain
-    if {$nwt >= $perrow} {error "in must fall in the first row"}
-    set strips {}
-    set gates {}
-    for {set k 0} {$k <= $nwt + $nr} {incr k} {
-        if {$k == 0} {
-            lappend strips well
-        } elseif {$k == $nwt} {
-            lappend strips in
-        } elseif {$k == $nwt + $nr} {
-            lappend strips csa
-        } else {
-            lappend strips node$k
-        }
-        if {$k > 0} {lappend gates vg}
-    }
-    set xwr [expr {$x0 + (min($nwt + $nr, $perrow) + 2) * $pitch + 1.2}]
-    set ya [unitrows MA $strips $gates well $x0 0.0 $unitl $perrow $rowpitch $xla $xwr {vg} {in}]
-    set atop 1.5
-    set abottom [expr {$ya - 2.3}]
-    rect nwell [expr {$xla - 0.385}] [expr {$abottom - 0.385}] [expr {$xwr + 0.385}] [expr {$atop + 0.385}]
-    ring nsd nsc $xla $abottom $xwr $atop
-
-    # MWK (wakemid to in) and MWS (well to csa) above the ring, in a small
-    # well of their own on csa. The wake ramp then couples into csa, which
-    # the amplifier holds, and not into in or the quiet well.
-    set xin [expr {$x0 + ($nwt + 1) * $pitch}]
-    set ysw 5.0
-    set xs1 [expr {$xin - 3.0}]
-    set xs2 [expr {$xin + 3.0}]
-    set ys1 [expr {$atop + 2.1}]
-    set ys2 [expr {$ysw + 1.3}]
-    device MWK pfet_01v8_lvt [expr {$xin - 1.5}] $ysw w 0.42 l $switchl
-    device MWS pfet_01v8_lvt [expr {$xin + 1.5}] $ysw w 0.42 l $switchl
-    rect nwell [expr {$xs1 - 0.385}] [expr {$ys1 - 0.385}] [expr {$xs2 + 0.385}] [expr {$ys2 + 0.385}]
-    ring nsd nsc $xs1 $ys1 $xs2 $ys2
-    via1 [expr {$xin - 1.105}] $ysw
-    wire m2 0.3 [expr {$xin - 1.105}] $ysw $xin $ysw
-    link wakemid [expr {$xin - 1.895}] $ysw
-    via1 [expr {$xin + 1.105}] $ysw
-    wire m2 0.3 [expr {$xin + 1.105}] $ysw [expr {$xin + 1.105}] $atop
-    via1 [expr {$xin + 1.105}] $atop
-    link csa [expr {$xin + 1.895}] $ysw
-    via1 $xs2 $ysw
-    wire m1 0.23 [expr {$xin - 1.5}] [expr {$ysw - 0.53}] [expr {$xin + 2.3}] [expr {$ysw - 0.53}]
-    set xwake [expr {$xin + 2.3}]
-    set ywake [expr {$ys2 + 0.8}]
-    wire m1 0.23 $xwake [expr {$ysw - 0.53}] $xwake [expr {$ysw + 0.75}]
-    via1 $xwake [expr {$ysw + 0.75}]
-    wire m2 0.3 $xwake [expr {$ysw + 0.75}] $xwake $ywake
-    wire m2 0.3 $xwake $ywake [dict get $trunk wake] $ywake
-    tap wake $ywake
-
-    # CF above the in strip: top plate on in, bottom plate on csa
-    set ycf 4.9
-    set xcf [expr {$xin + 1.63 + $cfside / 2.0}]
-    mim CF $xcf $ycf $cfside
-    wire m2 0.3 $xin -0.18 $xin $ycf
-    stack $xin $ycf
-    rect m4 [expr {$xin - 0.2}] [expr {$ycf - 0.2}] [expr {$xcf - $cfside / 2.0 + 1.0}] [expr {$ycf + 0.2}]
-    set xbottom [expr {$xcf + $cfside / 2.0 + 0.6}]
-    via2 $xbottom $ycf
-    wire m2 0.3 $xbottom $ycf [dict get $trunk csa] $ycf
-    tap csa $ycf
-    pin in m4 [expr {$xin - 0.2}] [expr {$ycf - 0.2}] [expr {$xin + 0.2}] [expr {$ycf + 0.2}]
-
-    # Well `csa`: MC, MREP in the middle, MC; strips alternate between
-    # replica_drain and ir (MC) or replica (MREP), every gate on irg
-    if {$nrep % 2} {error "MREP must have an even count to end on replica_drain"}
-    set left [expr {$nc / 2}]
-    set strips {}
-    for {set k 0} {$k <= $left} {incr k} {
-        lappend strips [expr {($left - $k) % 2 ? "ir" : "replica_drain"}]
-    }
-    for {set k 1} {$k <= $nrep} {incr k} {
-        lappend strips [expr {$k % 2 ? "replica" : "replica_drain"}]
-    }
-    for {set k 1} {$k <= $nc - $left} {incr k} {
-        lappend strips [expr {$k % 2 ? "ir" : "replica_drain"}]
-    }
-    set gates [lrepeat [expr {$nc + $nrep}] irg]
-    set y0 [expr {$ya - 5.5}]
-    set yb [unitrows MB $strips $gates csa $x0 $y0 $unitl $perrow $rowpitch $xla $xra {irg ir replica_drain replica}]
-
-    # MSW at the right end of the last row, in fingers of the row's height.
-    # Its csa strips drop straight to the ring, which saves the well a bus.
-    set strips {}
-    for {set k 0} {$k <= $mswf} {incr k} {
-        lappend strips [expr {$k % 2 ? "replica" : ""}]
-    }
-    set xsw [expr {$xra - 1.3 - $mswf * ($mswl + 0.29)}]
-    set used [expr {(($nc + $nrep - 1) % $perrow + 3) * $pitch}]
-    if {$x0 + $used + 1.5 > $xsw} {error "MSW does not fit beside the last row"}
-    fingers MSW pfet_01v8_lvt $xsw $yb [expr {$mswwidth / $mswf}] $mswl $strips [lrepeat $mswf pd] csa $xla $xra [expr {$yb - 0.85}] {irg ir replica_drain replica pd}
-    set btop [expr {$y0 + 1.1}]
-    set bbottom [expr {$yb - 3.3}]
-    for {set k 0} {$k <= $mswf} {incr k 2} {
-        set x [expr {$xsw + $k * ($mswl + 0.29)}]
-        wire m1 0.23 $x [expr {$yb - 0.18}] $x $bbottom
-    }
-    rect nwell [expr {$xla - 0.385}] [expr {$bbottom - 0.385}] [expr {$xra + 0.385}] [expr {$btop + 0.385}]
-    ring nsd nsc $xla $bbottom $xra $btop
-    wire m1 0.33 $xra $btop [dict get $trunk csa] $btop
-    tap csa $btop
-
-    # Well on vdd: MWC (wake ramp), MWI, MPU
-    set vtop [expr {$bbottom - 2.1}]
-    set yv [expr {$vtop - 1.4}]
-    set order {pd wake csa pdb wakeb vdd}
-    set bus [expr {$yv - 1.3}]
-    set x [expr {$xl + 1.2}]
-    set strips [list vdd {*}[lrepeat [expr {$nwc - 1}] ""] wake]
-    fingers MWC pfet_01v8 $x $yv 0.42 $wcl $strips [lrepeat $nwc pd] vdd $xl $xr $bus $order
-    set x [expr {$x + $nwc * ($wcl + 0.29) + 1.5}]
-    fingers MWI pfet_01v8 $x $yv 0.42 $mwil {vdd wakeb} {wake} vdd $xl $xr $bus $order
-    set x [expr {$x + $mwil + 0.29 + 1.5}]
-    fingers MPU pfet_01v8 $x $yv 1.0 $mpul {vdd csa} {pdb} vdd $xl $xr $bus $order
-    set vbottom [expr {$bus - 0.46 * [llength $order] - 0.14}]
-    rect nwell [expr {$xl - 0.385}] [expr {$vbottom - 0.385}] [expr {$xr + 0.385}] [expr {$vtop + 0.385}]
-    ring nsd nsc $xl $vbottom $xr $vtop
-    pin vdd m1 [expr {$xl - 0.165}] [expr {$yv - 0.5}] [expr {$xl + 0.165}] [expr {$yv + 0.5}]
-
-    # Level shift: MLX and MLS in a small vdd well on the left, strapped to
-    # the one above, and the pair in the `shift` well beside it. The pair is
-    # one row of fingers with MLA's two in the middle on one shiftn strip and
-    # a dummy at each end, so both have their centroid at the row's centre.
-    set stop [expr {$vbottom - 2.1}]
-    set ys [expr {$stop - 2.9}]
-    set bus [expr {$ys - 0.18 - $pairw / 2.0 - 0.46}]
-    set sbottom [expr {$bus - 0.46 * 4 - 0.6}]
-    set x [expr {$xl + 1.2}]
-    set xls [expr {$x + $mlxl + 0.29 + 1.5}]
-    set xvr [expr {$xls + $mlsl + 0.29 + 1.2}]
-    set order {shift tail vdd vbp pd}
-    fingers MLX pfet_01v8 $x $ys $mlxw $mlxl {vdd tail} {pd} vdd $xl $xvr $bus $order
-    fingers MLS pfet_01v8 $xls $ys $mlsw $mlsl {tail shift} {vbp} vdd $xl $xvr $bus $order
-    wire m2 0.3 [expr {$x + $mlxl + 0.29}] [expr {$bus - 0.46}] $xls [expr {$bus - 0.46}]
-    rect nwell [expr {$xl - 0.385}] [expr {$sbottom - 0.385}] [expr {$xvr + 0.385}] [expr {$stop + 0.385}]
-    ring nsd nsc $xl $sbottom $xvr $stop
-    wire m1 0.33 $xl $stop $xl $vbottom
-
-    set nfing [expr {$nla + $nlb}]
-    if {$nla != 2 || $nfing % 4} {error "MLA must be two fingers at the centre of the pair"}
-    set strips {}
-    set gates {}
-    for {set k 0} {$k <= $nfing} {incr k} {
-        if {$k % 2} {
-            lappend strips shift
-        } else {
-            lappend strips [expr {$k == $nfing / 2 ? "shiftn" : "irg"}]
-        }
-        if {$k < $nfing} {
-            lappend gates [expr {abs(2 * $k + 1 - $nfing) == 1 ? "ir" : "irg"}]
-        }
-    }
-    set strips [list irg {*}$strips irg]
-    set gates [list irg {*}$gates irg]
-    set xsl [expr {$xvr + 2.1}]
-    set xsr [expr {$xsl + 2.4 + ($nfing + 2) * ($pairl + 0.29)}]
-    fingers MLB pfet_01v8_lvt [expr {$xsl + 1.2}] $ys $pairw $pairl $strips $gates shift $xsl $xsr $bus {shift irg shiftn ir}
-    set x [expr {$xls + $mlsl + 0.29}]
-    wire m2 0.3 $x $bus $xsl $bus
-    via1 $xsl $bus
-    rect nwell [expr {$xsl - 0.385}] [expr {$sbottom - 0.385}] [expr {$xsr + 0.385}] [expr {$stop + 0.385}]
-    ring nsd nsc $xsl $sbottom $xsr $stop
-
-    # Substrate: nfets on top, then the resistors, in one p-tap ring on vss.
-    # MLN1 and MLN2 are interleaved ABBAABBA on shared vss strips.
-    set ptop [expr {$sbottom - 1.6}]
-    set yn [expr {$ptop - 1.4}]
-    set order {vg pd irg ir wakeb wake fast shiftn vss}
-    set bus [expr {$yn - 1.0}]
-    set x [expr {$xl + 1.2}]
-    fingers MPD nfet_01v8 $x $yn 0.42 $mpdl {vss vg} {pd} vss $xl $xr $bus $order
-    set x [expr {$x + $mpdl + 0.29 + 1.5}]
-    fingers MFB nfet_01v8 $x $yn 0.42 $mfbl {vg irg} {wakeb} vss $xl $xr $bus $order
-    set x [expr {$x + $mfbl + 0.29 + 1.5}]
-    fingers MLD nfet_01v8 $x $yn 0.42 $mfbl {irg ir} {pd} vss $xl $xr $bus $order
-    set xird [expr {$x + $mfbl + 0.29 + 1.0}]
-    set x [expr {$x + $mfbl + 0.29 + 1.5}]
-    fingers MWD nfet_01v8 $x $yn 0.42 $mwdl {vss wake} {fast} vss $xl $xr $bus $order
-    set x [expr {$x + $mwdl + 0.29 + 1.5}]
-    fingers MWJ nfet_01v8 $x $yn 0.42 $mwjl {vss wakeb} {wake} vss $xl $xr $bus $order
-    set x [expr {$x + $mwjl + 0.29 + 1.5}]
-    fingers MLN nfet_01v8_lvt $x $yn $mlnw $mlnl {shiftn vss irg vss shiftn vss irg vss shiftn} [lrepeat 8 shiftn] vss $xl $xr $bus $order
-
-    # RFLT from irg to vg, then RWK from wakemid to csa; each chain starts on
-    # the side that brings its far end out next to the trunk of its net
-    set count [expr {$nflt + $nwk}]
+    # RESISTORS
+    # RFLT, then RZ and RWK, each chain in rows that alternate their end,
+    # with its first and last rows brought out at the side of their trunks
+    set count [expr {$nflt + $nzero + $nwk}]
     set half [expr {($count - 1) * 0.415 + 0.635}]
-    set yr [expr {$bus - 0.46 * [llength $order] - 0.3 - $half}]
-    set xc [expr {$width / 2.0}]
+    set xc 50.0
+    set yr [expr {$half + 0.35}]
     resistors R $xc $yr $resl $count
     set row 0
-    foreach {n start end endside} [list $nflt irg vg -1 $nwk wakemid csa 1] {
-        set side [expr {$n % 2 ? -$endside : $endside}]
+    foreach {n start end side} [list $nflt irg vg -1 $nzero hold integ 1 $nwk wakemid csa -1] {
         for {set k 0} {$k < $n} {incr k} {
             set y [expr {$yr + (($count - 1) / 2.0 - $row) * 0.83}]
-            set xpad [expr {$xc + $side * ($resl / 2.0 + 1.0)}]
-            if {$k == 0} {link $start [expr {$xc - $side * ($resl / 2.0 + 1.0)}] $y}
+            set xpad [expr {$xc - $side * ($resl / 2.0 + 1.0)}]
+            if {$k == 0} {link $start [expr {$xc + $side * ($resl / 2.0 + 1.0)}] $y}
             if {$k == $n - 1} {
                 link $end $xpad $y
             } else {
@@ -690,63 +495,177 @@ proc draw_gaspar_reset {} {
             incr row
         }
     }
-    set pbottom [expr {$yr - $half - 1.0}]
-    ring psd psc $xl $pbottom $xr $ptop
-    pin vss m1 [expr {$xl - 0.165}] [expr {$yn - 0.5}] [expr {$xl + 0.165}] [expr {$yn + 0.5}]
+    set rtop [expr {$yr + $half}]
 
-    # CFLT1 and 2 over the left of the resistors, each bottom plate dropped
-    # to the ring below it. The top plates reach the vg trunk through a
-    # metal4 rail under the caps, far enough below them for the metal3 of
-    # the via stacks.
+    # MIM CAPS OVER THE RESISTORS
+    # Rows from the top: CFLT and CWK, CS and CIRD, CF and CST. Top plates
+    # leave on metal4 along the gaps between the rows to their trunks, and
+    # every bottom plate but CF's is part of the vss sheet.
+    if {$ncs > 2 || $ncst > 2} {error "CS and CST have two slots each"}
     set s $capside
-    set plate [expr {$s + 1.86}]
-    set yc [expr {$pbottom + 2.2 + $s / 2.0}]
-    set yrail [expr {$pbottom + 0.4}]
-    set x [expr {($xl - 2.75 + $xr + 7.65 - 4 * $plate - 3.6) / 2.0 + 0.2 + $s / 2.0}]
-    set places {}
-    foreach name {CFLT1 CFLT2} {
-        mim $name $x $yc $s
-        rect m4 [expr {$x - 1.0}] $yrail [expr {$x + 1.0}] [expr {$yc - $s / 2.0 + 0.5}]
-        rect m3 [expr {$x - 0.5}] [expr {$pbottom - 0.2}] [expr {$x + 0.5}] $yc
-        via2 $x $pbottom
-        via1 $x $pbottom
-        lappend places $x
-        set x [expr {$x + $plate + 1.2}]
+    set cpitch [expr {$s + 1.86 + 1.2}]
+    set xcap [list [expr {12.5 + $s / 2.0 + 0.2}]]
+    lappend xcap [expr {[lindex $xcap 0] + $cpitch}] [expr {[lindex $xcap 0] + 2 * $cpitch}]
+    set rowpitch 25.0
+    set ycap [list [expr {$rtop - 4.8 - $s / 2.0}]]
+    lappend ycap [expr {[lindex $ycap 0] - $rowpitch}] [expr {[lindex $ycap 0] - 2 * $rowpitch}]
+    lassign $ycap y2 y1 y0
+    set upper [expr {($y1 + $y2) / 2.0 + 0.45}]
+    set lower [expr {($y1 + $y2) / 2.0 - 0.45}]
+    set lower0 [expr {($y0 + $y1) / 2.0 - 0.45}]
+    set upper0 [expr {($y0 + $y1) / 2.0 + 0.45}]
+    set edge [expr {$s / 2.0 - 0.5}]
+    set cs [lmap k [lrange {1 2} 0 [expr {$ncs - 1}]] {string cat CS $k}]
+    set cst [lmap k [lrange {1 2} 0 [expr {$ncst - 1}]] {string cat CST $k}]
+    foreach {names slot net y ybar dir} [list \
+            {CFLT1 CFLT2} 0 vg $y2 $upper -1 \
+            CWK 2 wake $y2 $upper -1 \
+            $cs 0 integ $y1 $lower 1 \
+            $cst 1 settle $y0 $lower0 1] {
+        set xs {}
+        foreach name $names {
+            set x [lindex $xcap $slot]
+            mim $name $x $y $s
+            rect m4 [expr {$x - 0.4}] [expr {min($y + $dir * $edge, $ybar)}] [expr {$x + 0.4}] [expr {max($y + $dir * $edge, $ybar)}]
+            lappend xs $x
+            incr slot
+        }
+        if {[dict get $trunk $net] < 50.0} {
+            plate $net [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] $ybar
+        } else {
+            plate $net [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] $ybar
+        }
     }
-    foreach {net x1 x2} [list vg [dict get $trunk vg] [lindex $places 1]] {
-        wire m4 0.4 $x1 $yrail $x2 $yrail
-        stack [dict get $trunk $net] $yrail
-        tap $net $yrail
+    set x [lindex $xcap 2]
+    set d $cirdside
+    mim CIRD $x $y1 $d
+    rect m4 [expr {$x - 0.4}] [expr {$y1 + $d / 2.0 - 0.5}] [expr {$x + 0.4}] $lower
+    plate ir [expr {$x - 0.4}] $lower
+
+    # CF turned so that its bottom plate contact faces the csa trunk
+    set x [lindex $xcap 0]
+    set d $cfside
+    mim CF $x $y0 $d 1
+    rect m4 [expr {$x - 0.3}] [expr {$y0 + $d / 2.0 - 0.4}] [expr {$x + 0.3}] [expr {$upper0 + 0.2}]
+    plate in $x $upper0
+    plate csa [expr {$x - $d / 2.0 - 1.4}] $y0
+
+    set sheetl 12.5
+    set sheetr [expr {[lindex $xcap 2] + $s / 2.0 + 1.66}]
+    rect m3 $sheetl [expr {$y1 - $s / 2.0 - 0.2}] $sheetr [expr {$y2 + $s / 2.0 + 0.2}]
+    rect m3 [expr {[lindex $xcap 1] - $s / 2.0 - 0.2}] [expr {$y0 - $s / 2.0 - 0.2}] $sheetr $y1
+    rect m3 [expr {[dict get $trunk vss] - 0.15}] [expr {$y1 - 0.3}] $sheetl [expr {$y1 + 0.3}]
+    dict lappend taps vss $y1
+
+    # NFETS
+    # One row on the substrate between two tap lines on vss, with MLA in a
+    # well on shift and MSW in one on csa at its end
+    set xl 1.0
+    set xr 98.0
+    set y [expr {$rtop + 0.9}]
+    tapline psd psc $xl $xr $y
+    link vss [expr {$xl + 0.5}] $y
+    set qd {}
+    for {set k 0} {$k < $ndiode} {incr k} {
+        lappend qd [expr {$k % 2 ? "vss" : "slow_sink"}]
+    }
+    set specs [list \
+        [list MLK nfet_01v8 0.42 2.0 [list in vss {*}$qd slow_ref] [list sink {*}[lrepeat [expr {$ndiode + 1}] slow_sink]]] \
+        [list MQX nfet_01v8 0.42 0.5 {slow_sink slow_tap} {pdb}] \
+        [list MPD nfet_01v8 0.42 2.0 {vg vss hold vss servo_a} {pd pd servo_a servo_a}] \
+        [list MLN nfet_01v8_lvt 1.0 2.0 {shiftn vss irg vss shiftn vss irg vss shiftn} [lrepeat 8 shiftn]] \
+        [list MWJ nfet_01v8 0.42 4.0 {wakeb vss settleb} {wake settle}] \
+        [list MLD nfet_01v8 0.42 0.15 {ir irg} {pd}] \
+        [list MFB nfet_01v8 0.42 0.15 {irg vg} {settleb}] \
+        [list MWD nfet_01v8 0.42 0.15 {vss wake} {fast}] \
+        [list MSD nfet_01v8 0.42 0.15 {vss settle} {pd}] \
+        [list MLA pfet_01v8_lvt 4.0 8.0 {shift shiftn} {ir} 1.5 shift] \
+        [list MSW pfet_01v8_lvt 4.0 1.0 {csa replica} {pd} 3.0 csa]]
+    set y [row [expr {$y + 0.165}] [expr {$xl + 1.0}] $specs {vss}]
+    set y [expr {$y + 0.9}]
+    tapline psd psc $xl $xr $y
+    link vss [expr {$xl + 0.5}] $y
+
+    # VDD WELL
+    set wbottom [expr {$y + 1.2}]
+    set y [expr {$wbottom + 0.6}]
+    tapline nsd nsc $xl $xr $y
+    link vdd [expr {$xr - 0.5}] $y
+    set y [expr {$y + 0.165}]
+
+    # Wake ramp and its inverter, then MWK and MPU at the in end and the settle ramp
+    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] wake]
+    set specs [list \
+        [list MWC pfet_01v8 0.42 $wcl $ramp [lrepeat $nramp pd]] \
+        [list MWI pfet_01v8 0.42 4.0 {wakeb vdd settleb} {wake settle}]]
+    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
+    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] settle]
+    set specs [list \
+        [list MWK pfet_01v8_lvt 1.0 0.5 {in wakemid} {wake}] \
+        [list MPU pfet_01v8 1.0 0.5 {csa vdd} {pdb}] \
+        [list MSC pfet_01v8 0.42 $mscl $ramp [lrepeat $nramp wakeb]]]
+    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
+
+    # Servo pair at the in end, its tails and slow reference, then the level shift
+    set strips {}
+    for {set k 0} {$k <= $nlb} {incr k} {
+        lappend strips [expr {$k % 2 ? "shift" : "irg"}]
+    }
+    set qp [list servo_tail]
+    for {set k 0} {$k <= $nqp} {incr k} {
+        lappend qp [expr {$k % 2 ? "slow_ref" : "vdd"}]
+    }
+    set specs [list \
+        [list MXA pfet_01v8_lvt 5.0 2.0 {servo_a servo_tail} {in}] \
+        [list MXB pfet_01v8_lvt 4.0 2.0 {servo_tail hold} {csa}] \
+        [list MTS pfet_01v8 0.42 2.0 $qp [lrepeat [expr {$nqp + 1}] slow_ref]] \
+        [list MTE pfet_01v8 0.42 4.0 {servo_tail fast_mid} {settle}] \
+        [list MBS pfet_01v8 0.42 8.0 {fast_mid "" vdd} {vbp vbp}] \
+        [list MLB pfet_01v8_lvt $mlbw 2.0 $strips [lrepeat $nlb irg]] \
+        [list MLS pfet_01v8 2.1 8.0 {shift tail} {vbp}] \
+        [list MLX pfet_01v8 1.0 0.5 {tail vdd} {pd}]]
+    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
+
+    # MC in two rows with a dummy at each end, over a tap line that keeps
+    # the middle of the well within reach of a tap
+    set y [expr {$y + 0.6}]
+    tapline nsd nsc $xl $xr $y
+    link vdd [expr {$xr - 0.5}] $y
+    set y [expr {$y + 0.165}]
+    set x0 2.0
+    set ncb [expr {$nc / 2}]
+    set nca [expr {$nc - $ncb}]
+    foreach name {MCB MCA} n [list $ncb $nca] {
+        set strips {replica_drain}
+        for {set k 0} {$k <= $n} {incr k} {
+            lappend strips [expr {$k % 2 ? "ir" : "replica_drain"}]
+        }
+        lappend strips [lindex $strips end]
+        set gates [list replica_drain {*}[lrepeat $n irg] [lindex $strips end]]
+        set y [row $y $x0 [list [list $name pfet_01v8_lvt $unitw $unitl $strips $gates]] {replica_drain ir irg}]
     }
 
-    # CWK over the right of the resistors, as high as the p-tap ring allows,
-    # mirrored so that its top plate reaches the wake trunk;
-    # its bottom plate drops to the top of the p-tap ring
-    set yw [expr {max($yc + $s + 1.6, $ptop - $s / 2.0 + 1.0)}]
-    set xw [expr {$xr + 1.0 - $s / 2.0}]
-    if {abs($yw - $ptop) > $s / 2.0} {error "CWK must lie over the top of the p-tap ring"}
-    mim CWK $xw $yw $s 1
-    set x [dict get $trunk wake]
-    rect m4 [expr {$xw + $s / 2.0 - 1.0}] [expr {$yw - 0.5}] [expr {$x + 0.2}] [expr {$yw + 0.5}]
-    stack $x $yw
-    tap wake $yw
-    via2 [expr {$xw - $s / 2.0 - 0.6}] $ptop
-    via1 [expr {$xw - $s / 2.0 - 0.6}] $ptop
+    # MR from in to csa, MQ on from csa, and MREP beside them with a dummy
+    # at each end of the row
+    set strips [list in in {*}[lrepeat [expr {$nr - 1}] ""] csa slow_tap]
+    set gates [list in {*}[lrepeat $nr vg] irg]
+    set replica {}
+    for {set k 0} {$k <= $nrep} {incr k} {
+        lappend replica [expr {$k % 2 ? "replica" : "replica_drain"}]
+    }
+    lappend replica [lindex $replica end]
+    set repgates [list {*}[lrepeat $nrep irg] [lindex $replica end]]
+    set specs [list \
+        [list MR pfet_01v8_lvt $unitw $unitl $strips $gates] \
+        [list MREP pfet_01v8_lvt $unitw $unitl $replica $repgates 1.0]]
+    set y [row $y $x0 $specs {in vg csa irg}]
+    set y [expr {$y + 0.6}]
+    tapline nsd nsc $xl $xr $y
+    link vdd [expr {$xr - 0.5}] $y
+    set wtop [expr {$y + 0.6}]
+    rect nwell 0.3 $wbottom 98.7 $wtop
 
-    # CIRD over the nfets, its bottom plate dropped to the top of the p-tap
-    # ring. Its top plate leaves upwards on metal4, clear of CWK, to the ir trunk.
-    set s $cirdside
-    set xd [expr {$xird + 1.63 + $s / 2.0}]
-    set yd [expr {$ptop + $s / 2.0 + 2.0}]
-    mim CIRD $xd $ptop $s
-    wire m4 0.4 $xd $ptop $xd $yd
-    wire m4 0.4 $xd $yd [dict get $trunk ir] $yd
-    stack [dict get $trunk ir] $yd
-    tap ir $yd
-    via2 [expr {$xd + $s / 2.0 + 0.6}] $ptop
-    via1 [expr {$xd + $s / 2.0 + 0.6}] $ptop
-
-    trunks [expr {$pbottom - 0.6}] {csa vg ir pd pdb fast vbp}
+    trunks [expr {$wtop + 0.5}] {in csa vg ir pd pdb fast vbp hold sink vdd vss}
 }
 
 # CELLS

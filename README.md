@@ -74,14 +74,14 @@ Every transistor bench but `trim` is also run outside CI at five crossings of th
 `layout/gaspar_core.tcl` draws `gaspar_amp` and `gaspar_reset` in Magic from the kit's device generators, with straight wires and no router. `make layout` writes both into `build/layout/` and `make doc/gaspar_amp.png doc/gaspar_reset.png` redraws the pictures. No GDS is committed.
 
 - `gaspar_amp`: M1 in 20 interdigitated fingers inside its guard ring, and the nfet sinks in one row with a dummy at each end.
-- `gaspar_reset`: the 20 MR units and the five MWT units in one row in their own well (`well`). MREP and MC share one array of identical units in the `csa` well, with a dummy at each row end. Cf sits just above the `in` strip of that row. MWK and MWS sit in a small well of their own on `csa`, the level-shift pair in a well on `shift`, and the filter resistors and MIM capacitors below. Every port is labelled on metal at the top of its cell.
+- `gaspar_reset`: the filter, zero and wake resistors run across the full width at the foot, under the MIM capacitors, whose bottom plates on vss share one metal3 sheet. Above them lie the nfet row, with MLA in a well on `shift` and MSW in one on `csa` at its end, and one vdd well that holds every other pfet. The 20 MR units, MQ and the 18 MREP units share its top row, with a dummy at each end, and the 77 MC units fill the two rows below. Nets reach metal3 trunks at both sides, and every port is labelled where its trunk meets the top edge.
 
 `signoff/core.toml` (kind analog) holds the two drawn cells alone and checks DRC, LVS and the open-loop gain of the extracted amplifier, which `bench/core/openloop.spice` biases from the bias schematic and loads as the channel does.
 
 | cell | size | device instances as extracted |
 |---|---|---|
 | `gaspar_amp` | 59.8 x 21.0 um | 39 |
-| `gaspar_reset` | 109.5 x 108.6 um | 266 |
+| `gaspar_reset` | 98.8 x 137.4 um | 292 |
 
 ## Using it
 
