@@ -285,12 +285,21 @@ proc plate {net x y} {
 }
 
 # Each trunk runs from its lowest tap to its highest, and the trunk of a
-# port on to the top edge, where it is labelled.
-proc trunks {top ports} {
+# port on to the top edge, where it is labelled. The ports in pair end side
+# by side at the higher of their two tops instead, labelled there.
+proc trunks {top ports {pair {}}} {
     global trunk taps
+    set ypair {}
+    foreach net $pair {
+        lappend ypair [tcl::mathfunc::max {*}[dict get $taps $net]]
+    }
     dict for {net ys} $taps {
         set x [dict get $trunk $net]
-        if {$net in $ports} {
+        if {$net in $pair} {
+            set yp [tcl::mathfunc::max {*}$ypair]
+            lappend ys $yp
+            pin $net m3 [expr {$x - 0.15}] [expr {$yp - 0.5}] [expr {$x + 0.15}] [expr {$yp + 0.15}]
+        } elseif {$net in $ports} {
             lappend ys [expr {$top - 0.15}]
             pin $net m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
         }
@@ -460,20 +469,21 @@ proc draw_gaspar_reset {} {
     set cirdside 12.0      ;# CIRD
 
     # Trunks, outermost first. in and csa keep to the left, apart and away
-    # from hold, since wiring between them adds to CF.
+    # from hold, since wiring between them adds to CF. The servo's nets keep
+    # to the left too, where its devices are, to keep hold and servo_a light.
     set x 0.6
-    foreach net {in pd pdb fast vbp sink settleb wakeb csa wakemid integ irg vg vss} {
+    foreach net {in pd pdb fast vbp settleb wakeb csa wakemid sink hold slow_ref servo_a slow_tap irg vg vss} {
         dict set trunk $net $x
         set x [expr {$x + 0.7}]
     }
     set x 98.9
-    foreach net {vdd hold ir wake settle replica_drain replica slow_tap slow_ref servo_a shift} {
+    foreach net {vdd ir integ wake settle replica_drain replica shift} {
         dict set trunk $net $x
         set x [expr {$x - 0.7}]
     }
 
     # RESISTORS
-    # RFLT, then RZ and RWK, each chain in rows that alternate their end,
+    # RZ, then RFLT and RWK, each chain in rows that alternate their end,
     # with its first and last rows brought out at the side of their trunks
     set count [expr {$nflt + $nzero + $nwk}]
     set half [expr {($count - 1) * 0.415 + 0.635}]
@@ -481,7 +491,7 @@ proc draw_gaspar_reset {} {
     set yr [expr {$half + 0.35}]
     resistors R $xc $yr $resl $count
     set row 0
-    foreach {n start end side} [list $nflt irg vg -1 $nzero hold integ 1 $nwk wakemid csa -1] {
+    foreach {n start end side} [list $nzero hold integ -1 $nflt irg vg -1 $nwk wakemid csa -1] {
         for {set k 0} {$k < $n} {incr k} {
             set y [expr {$yr + (($count - 1) / 2.0 - $row) * 0.83}]
             set xpad [expr {$xc - $side * ($resl / 2.0 + 1.0)}]
@@ -504,7 +514,8 @@ proc draw_gaspar_reset {} {
     if {$ncs > 2 || $ncst > 2} {error "CS and CST have two slots each"}
     set s $capside
     set cpitch [expr {$s + 1.86 + 1.2}]
-    set xcap [list [expr {12.5 + $s / 2.0 + 0.2}]]
+    set sheetl [expr {[dict get $trunk vss] + 1.7}]
+    set xcap [list [expr {$sheetl + $s / 2.0 + 0.2}]]
     lappend xcap [expr {[lindex $xcap 0] + $cpitch}] [expr {[lindex $xcap 0] + 2 * $cpitch}]
     set rowpitch 25.0
     set ycap [list [expr {$rtop - 4.8 - $s / 2.0}]]
@@ -539,8 +550,8 @@ proc draw_gaspar_reset {} {
     set x [lindex $xcap 2]
     set d $cirdside
     mim CIRD $x $y1 $d
-    rect m4 [expr {$x - 0.4}] [expr {$y1 + $d / 2.0 - 0.5}] [expr {$x + 0.4}] $lower
-    plate ir [expr {$x - 0.4}] $lower
+    rect m4 [expr {$x - 0.4}] $upper0 [expr {$x + 0.4}] [expr {$y1 - $d / 2.0 + 0.5}]
+    plate ir [expr {$x - 0.4}] $upper0
 
     # CF turned so that its bottom plate contact faces the csa trunk
     set x [lindex $xcap 0]
@@ -550,7 +561,6 @@ proc draw_gaspar_reset {} {
     plate in $x $upper0
     plate csa [expr {$x - $d / 2.0 - 1.4}] $y0
 
-    set sheetl 12.5
     set sheetr [expr {[lindex $xcap 2] + $s / 2.0 + 1.66}]
     rect m3 $sheetl [expr {$y1 - $s / 2.0 - 0.2}] $sheetr [expr {$y2 + $s / 2.0 + 0.2}]
     rect m3 [expr {[lindex $xcap 1] - $s / 2.0 - 0.2}] [expr {$y0 - $s / 2.0 - 0.2}] $sheetr $y1
@@ -570,9 +580,9 @@ proc draw_gaspar_reset {} {
         lappend qd [expr {$k % 2 ? "vss" : "slow_sink"}]
     }
     set specs [list \
+        [list MPD nfet_01v8 0.42 2.0 {servo_a vss hold vss vg} {servo_a servo_a pd pd}] \
         [list MLK nfet_01v8 0.42 2.0 [list in vss {*}$qd slow_ref] [list sink {*}[lrepeat [expr {$ndiode + 1}] slow_sink]]] \
         [list MQX nfet_01v8 0.42 0.5 {slow_sink slow_tap} {pdb}] \
-        [list MPD nfet_01v8 0.42 2.0 {vg vss hold vss servo_a} {pd pd servo_a servo_a}] \
         [list MLN nfet_01v8_lvt 1.0 2.0 {shiftn vss irg vss shiftn vss irg vss shiftn} [lrepeat 8 shiftn]] \
         [list MWJ nfet_01v8 0.42 4.0 {wakeb vss settleb} {wake settle}] \
         [list MLD nfet_01v8 0.42 0.15 {ir irg} {pd}] \
@@ -593,19 +603,6 @@ proc draw_gaspar_reset {} {
     link vdd [expr {$xr - 0.5}] $y
     set y [expr {$y + 0.165}]
 
-    # Wake ramp and its inverter, then MWK and MPU at the in end and the settle ramp
-    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] wake]
-    set specs [list \
-        [list MWC pfet_01v8 0.42 $wcl $ramp [lrepeat $nramp pd]] \
-        [list MWI pfet_01v8 0.42 4.0 {wakeb vdd settleb} {wake settle}]]
-    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
-    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] settle]
-    set specs [list \
-        [list MWK pfet_01v8_lvt 1.0 0.5 {in wakemid} {wake}] \
-        [list MPU pfet_01v8 1.0 0.5 {csa vdd} {pdb}] \
-        [list MSC pfet_01v8 0.42 $mscl $ramp [lrepeat $nramp wakeb]]]
-    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
-
     # Servo pair at the in end, its tails and slow reference, then the level shift
     set strips {}
     for {set k 0} {$k <= $nlb} {incr k} {
@@ -624,6 +621,19 @@ proc draw_gaspar_reset {} {
         [list MLB pfet_01v8_lvt $mlbw 2.0 $strips [lrepeat $nlb irg]] \
         [list MLS pfet_01v8 2.1 8.0 {shift tail} {vbp}] \
         [list MLX pfet_01v8 1.0 0.5 {tail vdd} {pd}]]
+    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
+
+    # Wake ramp and its inverter, then MWK and MPU at the in end and the settle ramp
+    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] wake]
+    set specs [list \
+        [list MWC pfet_01v8 0.42 $wcl $ramp [lrepeat $nramp pd]] \
+        [list MWI pfet_01v8 0.42 4.0 {wakeb vdd settleb} {wake settle}]]
+    set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
+    set ramp [list vdd {*}[lrepeat [expr {$nramp - 1}] ""] settle]
+    set specs [list \
+        [list MWK pfet_01v8_lvt 1.0 0.5 {in wakemid} {wake}] \
+        [list MPU pfet_01v8 1.0 0.5 {csa vdd} {pdb}] \
+        [list MSC pfet_01v8 0.42 $mscl $ramp [lrepeat $nramp wakeb]]]
     set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
 
     # MC in two rows with a dummy at each end, over a tap line that keeps
@@ -665,7 +675,9 @@ proc draw_gaspar_reset {} {
     set wtop [expr {$y + 0.6}]
     rect nwell 0.3 $wbottom 98.7 $wtop
 
-    trunks [expr {$wtop + 0.5}] {in csa vg ir pd pdb fast vbp hold sink vdd vss}
+    # hold and sink are joined by the channel, so their pins stay low and
+    # side by side, which keeps wiring off the servo's output.
+    trunks [expr {$wtop + 0.5}] {in csa vg ir pd pdb fast vbp vdd vss} {hold sink}
 }
 
 # CELLS

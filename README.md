@@ -74,7 +74,7 @@ Every transistor bench but `trim` is also run outside CI at five crossings of th
 `layout/gaspar_core.tcl` draws `gaspar_amp` and `gaspar_reset` in Magic from the kit's device generators, with straight wires and no router. `make layout` writes both into `build/layout/` and `make doc/gaspar_amp.png doc/gaspar_reset.png` redraws the pictures. No GDS is committed.
 
 - `gaspar_amp`: M1 in 20 interdigitated fingers inside its guard ring, and the nfet sinks in one row with a dummy at each end.
-- `gaspar_reset`: the filter, zero and wake resistors run across the full width at the foot, under the MIM capacitors, whose bottom plates on vss share one metal3 sheet. Above them lie the nfet row, with MLA in a well on `shift` and MSW in one on `csa` at its end, and one vdd well that holds every other pfet. The 20 MR units, MQ and the 18 MREP units share its top row, with a dummy at each end, and the 77 MC units fill the two rows below. Nets reach metal3 trunks at both sides, and every port is labelled where its trunk meets the top edge.
+- `gaspar_reset`: the filter, zero and wake resistors run across the full width at the foot, under the MIM capacitors, whose bottom plates on vss share one metal3 sheet. Above them lie the nfet row, with MLA in a well on `shift` and MSW in one on `csa` at its end, and one vdd well that holds every other pfet. The 20 MR units, MQ and the 18 MREP units share its top row, with a dummy at each end, and the 77 MC units fill the two rows below. Nets reach metal3 trunks at both sides, and every port is labelled where its trunk meets the top edge, except `hold` and `sink`, which the channel joins: their pins sit side by side at the servo rows, so that little wiring loads the servo's output.
 
 `signoff/core.toml` (kind analog) holds the two drawn cells alone and checks DRC, LVS and the open-loop gain of the extracted amplifier, which `bench/core/openloop.spice` biases from the bias schematic and loads as the channel does.
 
