@@ -432,12 +432,12 @@ proc row {floor x specs {order {}}} {
 
 # GASPAR_RESET
 # Floorplan, bottom to top:
-# - RFLT, RZ and RWK across the width, under MIMs on a vss sheet
-#   (CFLT CWK, CS CIRD, CF CST)
+# - RWK, RFLT and RZ across the width, under MIMs on a vss sheet
+#   (CF CST, CS CIRD, CFLT CWK)
 # - nfet row, MLA and MSW wells at its end
-# - vdd n-well: MWC, then MWK MPU MSC, servo and level shift, two MC rows
+# - vdd n-well: servo and level shift, MWC, MWK MPU MSC, two MC rows
 # - MR MQ and MREP in one row, dummies at both ends
-# Metal3 trunks at both sides, ports on the top edge.
+# Metal3 trunks at both sides, ports on the top edge but hold and sink.
 proc draw_gaspar_reset {} {
     global trunk taps
     set trunk [dict create]
