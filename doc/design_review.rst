@@ -322,14 +322,33 @@ findings and what now covers each are below.
      - ``wake_leakage`` bench, own rows ``wake_leakage_baseline_*`` and
        ``wake_leakage_mip_*`` at 0.2 and 1 nA at every corner; ``servo``
        bench, own rows ``servo_margin_*`` in both states.
+   * - DR28
+     - serious
+     - MWK and MWS sat in a well on ``csa``, so at 20 MIP at ff_hot their
+       p+ on ``in`` and on MR's well were forward-biased by 0.5 V and
+       took 7.4 fC of the signal. 20 MIP gave 6.91 mV a MIP against
+       8.51 mV for one, and the failure note and the model blamed MR.
+     - MWK's body is on vdd and it is W1 L0.5 lvt, about 164 kOhm at
+       ss_cold with that back bias. MWS, MWT and MR's own well are gone.
+       The largest charge through any switch junction is 0.03 % of the
+       signal (ff_hot, schematics). The note and the model's
+       large-charge term now name the amplifier's gain over its swing,
+       which leaves 20 MIP +2.56 % high at ff_hot: that row is open and
+       listed in ``signoff/pending``.
+     - ``charge`` bench (5, 10 and 20 MIP with 0 and 1 nA), own rows
+       ``charge_linearity`` and ``charge_linearity_leakage``;
+       ``junctions`` bench, own rows ``switch_junctions*`` and
+       ``core_junctions*`` at every corner; ``make charge-sweep``.
    * - DR30
      - minor
      - 1 nA plus 20 MIP at ss_cold took ``csa`` below M3's floor, since
        MR carried the leakage and ``csa`` started 0.19 V low.
      - The servo carries the leakage, so ``csa`` keeps its level with
        1 nA (0.790 against 0.795 V at ss_cold_rclow, schematic).
-     - See the DR28 row for the charge bench that prints the headroom
-       and the recovery.
+     - ``charge`` bench, printed rows ``csa_headroom`` (1 nA and 20 MIP)
+       and ``charge_recovery`` with 0 and 1 nA, at every corner. At
+       ss_cold 20 MIP still takes ``csa`` about 35 mV below the floor
+       (schematics).
    * - DR31
      - minor
      - ``reset_tracking`` was judged at nominal only and was -13.3 % at
@@ -393,6 +412,16 @@ modes belong to circuits that are not built yet and are open.
      - ``leakage`` bench, own rows ``leakage_mip_change_*`` and
        ``leakage_peaking*`` at 0.2 and 1 nA, and ``leakage_taken``
        printed, at every corner.
+   * - DR36
+     - minor
+     - The rule that no junction is ever forward-biased is broken by
+       the node between C1 and R1 at ss_cold_rclow.
+     - The rule is a limit on charge: at most 1 % of the signal through
+       the junctions of any switch, and of any transistor of the
+       amplifier, reset, shaper and buffer.
+     - ``junctions`` bench, own rows ``switch_junctions*`` and
+       ``core_junctions*`` at 5, 10 and 20 MIP with 0 and 1 nA and in
+       power-down, at every corner.
    * - DR35
      - serious
      - A C1 segment switched out on its free side floats and a 20 MIP

@@ -616,10 +616,10 @@ proc draw_gaspar_reset {} {
         [list MXA pfet_01v8_lvt 5.0 2.0 {servo_a servo_tail} {in}] \
         [list MXB pfet_01v8_lvt 4.0 2.0 {servo_tail hold} {csa}] \
         [list MTS pfet_01v8 0.42 2.0 $qp [lrepeat [expr {$nqp + 1}] slow_ref]] \
-        [list MTE pfet_01v8 0.42 4.0 {servo_tail fast_mid} {settle}] \
+        [list MTE pfet_01v8 0.42 0.15 {servo_tail fast_mid} {settle}] \
         [list MBS pfet_01v8 0.42 8.0 {fast_mid "" vdd} {vbp vbp}] \
         [list MLB pfet_01v8_lvt $mlbw 2.0 $strips [lrepeat $nlb irg]] \
-        [list MLS pfet_01v8 2.1 8.0 {shift tail} {vbp}] \
+        [list MLS pfet_01v8 4.2 8.0 {shift tail} {vbp}] \
         [list MLX pfet_01v8 1.0 0.5 {tail vdd} {pd}]]
     set y [row $y [expr {$xl + 0.5}] $specs {vdd}]
 
