@@ -453,7 +453,7 @@ proc draw_gaspar_reset {} {
     set nc 77              ;# MC units in parallel, over two rows
     set nramp 4            ;# MWC and MSC units in series
     set wcl 20.0           ;# MWC
-    set mscl 20.0          ;# MSC
+    set mscl 10.0          ;# MSC
     set ndiode 10          ;# MQD units
     set nqp 4              ;# MQP units
     set nlb 9              ;# MLB fingers, W 4 each
@@ -466,7 +466,7 @@ proc draw_gaspar_reset {} {
     set ncst 2             ;# CST units, 1 pF each
     set cfside 3.01        ;# CF
     set capside 22.2       ;# CFLT, CWK, CS and CST
-    set cirdside 12.0      ;# CIRD
+    set cirdside 6.0      ;# CIRD
 
     # Trunks, outermost first. in and csa keep to the left, apart and away
     # from hold, since wiring between them adds to CF. The servo's nets keep
@@ -589,7 +589,7 @@ proc draw_gaspar_reset {} {
         [list MFB nfet_01v8 0.42 0.15 {irg vg} {settleb}] \
         [list MWD nfet_01v8 0.42 0.15 {vss wake} {fast}] \
         [list MSD nfet_01v8 0.42 0.15 {vss settle} {pd}] \
-        [list MLA pfet_01v8_lvt 4.0 8.0 {shift shiftn} {ir} 1.5 shift] \
+        [list MLA pfet_01v8_lvt 1.0 2.0 {shift shiftn} {ir} 1.5 shift] \
         [list MSW pfet_01v8_lvt 4.0 1.0 {csa replica} {pd} 3.0 csa]]
     set y [row [expr {$y + 0.165}] [expr {$xl + 1.0}] $specs {vss}]
     set y [expr {$y + 0.9}]
@@ -616,7 +616,7 @@ proc draw_gaspar_reset {} {
         [list MXA pfet_01v8_lvt 5.0 2.0 {servo_a servo_tail} {in}] \
         [list MXB pfet_01v8_lvt 4.0 2.0 {servo_tail hold} {csa}] \
         [list MTS pfet_01v8 0.42 2.0 $qp [lrepeat [expr {$nqp + 1}] slow_ref]] \
-        [list MTE pfet_01v8 0.42 0.15 {servo_tail fast_mid} {settle}] \
+        [list MTE pfet_01v8 0.42 4.0 {servo_tail fast_mid} {settle}] \
         [list MBS pfet_01v8 0.42 8.0 {fast_mid "" vdd} {vbp vbp}] \
         [list MLB pfet_01v8_lvt $mlbw 2.0 $strips [lrepeat $nlb irg]] \
         [list MLS pfet_01v8 4.2 8.0 {shift tail} {vbp}] \

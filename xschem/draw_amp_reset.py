@@ -69,10 +69,10 @@ sheet.mos("pfet", "MLS", 0, 1650, 4.2, 8, 1, "shift", "vbp", "tail", "vdd")
 sheet.text("MLS: about 2 uA from vbp (half a vbp unit's W/L), so irg moves CFLT and the replica gates at up to 0.6 V/us. "
            "At 1 uA, irg overshot to 1.2 V when the Ir boost ended and came back only at 10 nA, 40 us later. "
            "MLX cuts it in power-down only. A shift started at the end of the wake window overshot irg by 0.25 V", 60, 1620)
-sheet.mos("pfet", "MLA", 300, 1800, 4, 8, 1, "shiftn", "ir", "shift", "shift", model="pfet_01v8_lvt")
+sheet.mos("pfet", "MLA", 300, 1800, 1, 2, 1, "shiftn", "ir", "shift", "shift", model="pfet_01v8_lvt")
 sheet.mos("pfet", "MLB", 600, 1800, 36, 2, 9, "irg", "irg", "shift", "vdd", model="pfet_01v8_lvt")
 sheet.text("MLA and MLB carry equal currents through the mirror MLN1 MLN2, and irg sits above ir by their difference "
-           "in Vsg: 0.10 V at ss_cold, 0.15 V at tt and 0.21 V at ff_hot. MLA (W/L 0.5, in a well on its source) is "
+           "in Vsg: 0.10 V at ss_cold, 0.15 V at tt and 0.21 V at ff_hot. MLA (W1 L2, in a well on its source) is "
            "near strong inversion and MLB (W/L 18) in weak inversion", 300, 1740)
 sheet.text("MLB's body is on vdd. Its back bias, and so its Vsg, is largest where irg is low (ss_cold, or csa pulled "
            "down by leakage), which makes the shift small there and large at ff_hot, where MC needs it. "
@@ -82,8 +82,9 @@ sheet.mos("nfet", "MLN2", 600, 2000, 4, 2, 1, "irg", "shiftn", "vss", "vss", mod
 sheet.text("MLN1 MLN2: lvt, for a low shiftn, which leaves MLA its Vsd when ir nears vss under leakage at ss_cold", 300, 2050)
 sheet.mos("nfet", "MLD", 900, 1800, 0.42, 0.15, 1, "ir", "pd", "irg", "vss")
 sheet.text("MLD holds ir with irg at vss in power-down, so the loop starts from the same state at every wake", 960, 1770)
-sheet.cap("CIRD", 1200, 1800, 12, 12, "ir", "vss")
-sheet.text("CIRD 0.3 pF on ir: keeps the loop through the shift well damped", 1230, 1770)
+sheet.cap("CIRD", 1200, 1800, 6, 6, "ir", "vss")
+sheet.text("CIRD 0.08 pF on ir damps the loop through the shift. ir carries only Ir once the boost ends, so CIRD and "
+           "MLA's gate are kept small: with 0.3 pF and MLA W4 L8, ir took 20 us to come back after irg overshot at ff_hot", 1230, 1770)
 
 nodes = ["irg"] + [f"filter{index}" for index in range(1, PIECES)] + ["vg"]
 for index in range(PIECES):
@@ -149,10 +150,9 @@ sheet.text(f"MQ: one more replica unit in the MR row, Ir / {REPLICAS} from csa, 
 for index in range(2):
     sheet.mos("pfet", f"MBS{index + 1}", 1800, 2000 + 150 * index, 0.42, 8, 1, ["fast_src", "fast_mid"][index], "vbp",
               ["vdd", "fast_src"][index], "vdd")
-sheet.mos("pfet", "MTE", 1800, 2300, 0.42, 0.15, 1, "servo_tail", "settle", "fast_mid", "vdd")
-sheet.text("MTE: short, so that its off current adds some tens of pA to the slow tail at tt and ff_hot and the slow "
-           "state takes up the step that hold gets as the fast tail stops. At L4 the baseline missed by 10 mV at 40 us "
-           "with 1 nA. At W1 the slow state kept only 37 deg at ff_hot", 1860, 2330)
+sheet.mos("pfet", "MTE", 1800, 2300, 0.42, 4, 1, "servo_tail", "settle", "fast_mid", "vdd")
+sheet.text("MTE: long, so that its off current stays out of the slow tail. At L0.15 it leaked tens of pA at ff_hot and the "
+           "slow state kept 49 deg with 1 nA, extracted", 1860, 2330)
 sheet.text("MBS: two W0.42 L8 units off vbp, about 0.1 uA of tail while settle is low. The fast state slews hold at "
            "about 50 mV/us", 1860, 1970)
 nodes = ["hold"] + [f"zero{index}" for index in range(1, ZERO_PIECES)] + ["integ"]
@@ -169,9 +169,9 @@ sheet.text("MHD holds hold at vss and empties CS through RZ in power-down, so ML
 # SERVO SETTLING WINDOW
 stack = ["vdd"] + [f"settle{index}" for index in range(1, RAMP_UNITS)] + ["settle"]
 for index in range(RAMP_UNITS):
-    sheet.mos("pfet", f"MSC{index + 1}", 120 * index, 3300, 0.42, 20, 1, stack[index + 1], "wakeb", stack[index], "vdd")
-sheet.text("MSC: the MWC stack again, started when wakeb falls; with CST it keeps the servo fast until about 20 us "
-           "later, after MWK is fully open", 0, 3240)
+    sheet.mos("pfet", f"MSC{index + 1}", 120 * index, 3300, 0.42, 10, 1, stack[index + 1], "wakeb", stack[index], "vdd")
+sheet.text("MSC: four W0.42 L10 units, started when wakeb falls; with CST they keep the servo fast until MWK is open and "
+           "end the fast state about 10 us later (tt). At L20 the fast state was still on at the MIP at ss_cold", 0, 3240)
 for index in range(2):
     sheet.cap(f"CST{index + 1}", 600 + 120 * index, 3300, 22.2, 22.2, "settle", "vss")
 sheet.mos("nfet", "MSD", 900, 3300, 0.42, 0.15, 1, "settle", "pd", "vss", "vss")
