@@ -313,15 +313,18 @@ findings and what now covers each are below.
        40 us after release, and by 9.5 % even at 0.2 nA. Once MWK
        opened, the leakage charged Cf and ``vg`` could follow only
        through R_f and its capacitor.
-     - A leakage servo in ``gaspar_reset`` (MLK on ``in``, driven by the
-       pair MXA MXB through RZ and CS) takes the leakage. It runs fast
-       while ``settle`` ramps up after MWK opens, and MFB shorts R_f
-       until then, so ``vg`` and ``hold`` have both settled before the
-       MIP. At 1 nA the schematic gives 2.82 mV and 1.06 % at tt, 0.93 mV
-       and 0.03 % at ss_cold, 1.39 mV and 0.98 % at ff_hot.
+     - Partly fixed. A leakage servo in ``gaspar_reset`` (MLK on ``in``,
+       driven by the pair MXA MXB through RZ and CS) takes the leakage
+       in steady state, and runs fast while ``settle`` ramps up after
+       MWK opens. MFB shorts R_f until then. The wake without leakage
+       still meets its locked rows, but with leakage the fast state ends
+       away from its equilibrium, and the rows with 0.2 and 1 nA miss
+       (26 % at tt with 1 nA, extracted core). Three attempts are
+       recorded in ``doc/failures.md`` and the rows are listed in
+       ``signoff/pending``.
      - ``wake_leakage`` bench, own rows ``wake_leakage_baseline_*`` and
-       ``wake_leakage_mip_*`` at 0.2 and 1 nA at every corner; ``servo``
-       bench, own rows ``servo_margin_*`` in both states.
+       ``wake_leakage_mip_*`` at 0.2 and 1 nA at every corner, open;
+       ``servo`` bench, own rows ``servo_margin_*`` in both states, met.
    * - DR28
      - serious
      - MWK and MWS sat in a well on ``csa``, so at 20 MIP at ff_hot their
@@ -332,9 +335,9 @@ findings and what now covers each are below.
        ss_cold with that back bias. MWS, MWT and MR's own well are gone.
        The largest charge through any switch junction is 0.03 % of the
        signal (ff_hot, schematics). The note and the model's
-       large-charge term now name the amplifier's gain over its swing,
-       which leaves 20 MIP +2.56 % high at ff_hot: that row is open and
-       listed in ``signoff/pending``.
+       large-charge term now name the amplifier's gain over its swing.
+       20 MIP reads +1.87 % against twenty one-MIP peaks at ff_hot
+       (extracted core), inside the 2 % row.
      - ``charge`` bench (5, 10 and 20 MIP with 0 and 1 nA), own rows
        ``charge_linearity`` and ``charge_linearity_leakage``;
        ``junctions`` bench, own rows ``switch_junctions*`` and
@@ -347,19 +350,19 @@ findings and what now covers each are below.
        1 nA (0.790 against 0.795 V at ss_cold_rclow, schematic).
      - ``charge`` bench, printed rows ``csa_headroom`` (1 nA and 20 MIP)
        and ``charge_recovery`` with 0 and 1 nA, at every corner. At
-       ss_cold 20 MIP still takes ``csa`` about 35 mV below the floor
-       (schematics).
+       ss_cold 20 MIP with 1 nA leaves ``csa`` 1.8 mV above the floor
+       (extracted core).
    * - DR31
      - minor
      - ``reset_tracking`` was judged at nominal only and was -13.3 % at
        ff_hot, where MC had 2.4 UT of Vds. MR and MREP sat in different
        wells and rows.
      - MR, MREP, MC and MQ are one unit (W0.84 L2 lvt) with the body on
-       vdd. MC's gate sits one level shift above ``ir``. RF is -3.8,
-       +11.2 and -13.1 % from N^2 UT / Ir at tt, ss_cold and ff_hot
-       (schematic), with a sigma over 30 samples of 6.1, 7.4 and 4.8 %.
-       MC keeps 18.3, 29.7 and 9.1 UT. The units of MR and MREP are
-       drawn in one row with dummies.
+       vdd. MC's gate sits one level shift above ``ir``. RF is -3.7,
+       +13.9 and -13.1 % from N^2 UT / Ir at tt, ss_cold and ff_hot
+       (extracted core), with a sigma over 30 samples of 6.0, 7.6 and
+       4.7 %. MC keeps 18.3, 30.1 and 8.7 UT. The units of MR, MQ and
+       MREP are drawn in one row of the vdd well with dummies.
      - ``reset`` bench, own rows ``reset_tracking``,
        ``reset_cascode_vds`` and ``reset_spread`` at every corner;
        ``signoff/core.toml`` for the row.
@@ -406,9 +409,9 @@ modes belong to circuits that are not built yet and are open.
      - No count of MR units or Ir holds tauF at 1 nA, since MR's linear
        range is UT/RF, about 26 pA.
      - The leakage servo sinks the DC at ``in``, so MR carries a few pA.
-       With 1 nA the one-MIP peak moves by -0.11 % and the peaking time
-       by -0.004 us at tt, and the peak stays within 5 % up to 50 nA
-       (schematic).
+       With 1 nA the one-MIP peak moves by +0.59, +0.76 and +0.71 % at
+       tt, ss_cold and ff_hot, and the one-MIP rows hold up to 5 nA at
+       every corner (extracted core).
      - ``leakage`` bench, own rows ``leakage_mip_change_*`` and
        ``leakage_peaking*`` at 0.2 and 1 nA, and ``leakage_taken``
        printed, at every corner.

@@ -2,7 +2,7 @@
 
 Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, delivered as a hard macro on SKY130 at 1.8 V. A minimum ionising particle in a thin sensor leaves 4,000 e- (0.641 fC) on a 1 pF electrode. The channel integrates that charge on a 20 fF feedback capacitor, shapes it with a CR-RC of 1 us peaking time and drives the next stage's 1 pF input with a pulse of about 7.6 mV on a baseline of vdd/2 (tt, extracted core, results below). A 4-bit trim sets the baseline in production, and a serial register (`gaspar_cfg`) holds the code.
 
-The feedback resistor is a chain of 20 subthreshold pfet units (MR) whose gate comes from a replica of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. The channel is meant for power-pulsed detectors. It sleeps below 1 uA between bunch trains and is back within 40 us of the release of `pd`.
+The feedback resistor is a chain of 20 subthreshold pfet units (MR) whose gate comes from a replica of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. MR's linear range is only about UT / RF, some 26 pA, so a leakage servo takes the sensor's DC leakage off `in`: an nfet sink (MLK) whose gate integrates the difference between `in` and `csa` with a time constant near 1 ms, so that a pulse barely moves it. The channel is meant for power-pulsed detectors. It sleeps below 1 uA between bunch trains and, without leakage, is back within 40 us of the release of `pd`.
 
 The amplifier (`gaspar_amp`) and the reset (`gaspar_reset`) are drawn in Magic and every transistor figure below comes from their extracted layout (capacitance only), with the shaper, buffer and bias as schematics.
 
@@ -96,7 +96,8 @@ The routed block has 28.8 ns of setup slack and 0.20 ns of hold slack at the wor
 
 - `pd` must be held high while the supply ramps. With `pd` low through a 1 ms ramp the wake window never opens, and the channel has not settled 1 ms after the ramp at tt (`powerup` bench, extracted core, CI run above). Releasing `pd` after the supply is up gives the 40 us wake above.
 - The supply must be quiet within the shaping time. A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench, extracted core, CI run above), which is 1.6 MIP, so the supply seen by the channel should be regulated and decoupled to keep such steps well below 20 uV, which is about one ENC.
-- DC leakage into `in` must stay at or below 1 nA. The one-MIP figures hold with 1 nA at every corner, and the channel takes 10 nA at tt but only 1 nA at ss_cold and ff_hot (`leakage` bench, extracted core, CI run above). At the crossing ss_cold_rclow (ss, 1.71 V, -20 C, passives low) 1 nA shortens the peaking time to 0.63 us, below the 0.7 us limit (extracted core, `make crossings`, `doc/crossings.md`).
-- After a large charge the baseline needs time. After 20 MIP (80,000 e-) `out` is back within 1 mV of its baseline after about 28 us at tt and 26 us at ss_cold (transistors with the core extracted, `make charge-sweep`, `doc/charge_sweep.md`).
-- Large charges are linear within 1 % up to 20 MIP at tt and ss_cold on the model, but not at ff_hot, where a transistor pulse of 20 MIP gives 6.91 mV per MIP against 8.51 mV for one MIP (extracted core, recorded in `doc/failures.md`). There `csa` falls far enough that MR conducts tens of nA and its well sits about 0.2 V below `in`, so part of the charge leaves through the reset within the pulse. No limit covers charges above one MIP, and the stretch row `charge_inl` prints 12.1 % at ff_hot.
+- DC leakage into `in` from 0 to 1 nA is part of the operating range in steady state. With 1 nA the one-MIP peak moves by +0.59, +0.76 and +0.71 % at tt, ss_cold and ff_hot, and the one-MIP figures hold up to 5 nA at every corner (`leakage` bench, extracted core, CI run above).
+- With leakage the wake is slower than 40 us. With 1 nA the MIP 40 us after release is 26 % off at tt and 25 % at ff_hot, and at ss_cold the servo has not taken the leakage 400 us after release (`wake_leakage` bench, extracted core, CI run above). Power pulsing with a leaky sensor must allow for this, or keep `pd` low between bunch trains. These rows are listed as open in `signoff/pending`.
+- After a large charge the baseline needs time. After 20 MIP (80,000 e-) `out` is back within 1 mV of its baseline after 22.0 us at tt, 74.2 us at ss_cold and 19.7 us at ff_hot, and after 22.4, 72.4 and 19.9 us with 1 nA (`charge` bench, extracted core, CI run above).
+- Large charges are linear to 20 MIP. The peak per MIP at 20 MIP is within +0.65, -0.24 and +1.87 % of one MIP at tt, ss_cold and ff_hot, and within -0.38, -1.58 and +0.91 % with 1 nA (`charge` bench). At ss_cold with 1 nA, 20 MIP takes `csa` to 1.8 mV above the amplifier's cascode floor, so larger charges there are compressed. No junction of a switch passes more than 0.03 % of the signal charge (`junctions` bench).
 - The trim is set in production by reading `out` at each code and searching the code (`gaspar/trim.py`). The code is held through power-down, and `rst_n` returns it to 1000b.

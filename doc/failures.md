@@ -314,7 +314,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Failed:** the slow state kept 37 deg of phase margin at 1 nA.
 - **Cause:** MTE (W1 L0.15) leaked about 160 pA into the tail when off, several times the slow tail, and the mirror that set the slow tail divided by a ratio of wide to narrow devices.
-- **Fix:** the slow tail is MQ's current divided by unit devices (MQD, MQN, MQP, MTS), and MTE was made W0.42 L4. MTE was later shortened again, see below.
+- **Fix:** the slow tail is MQ's current divided by unit devices (MQD, MQN, MQP, MTS), and MTE is W0.42 L4. A shorter MTE was tried again for the wake with leakage, see below.
 
 ## Narrow-device ratios in weak inversion
 
@@ -352,15 +352,18 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Cause:** the replica and cascode gates doubled the capacitance on `irg`. When the Ir boost ended, `ir` overshot while the level shift (1 uA) slewed `irg`, which rose to 1.2 V and came back only as the 10 nA sink discharged `ir`, about 40 us.
 - **Fix:** MLS at W4.2 for about 2 uA. The same bench then gives 0.71 mV and 0.01 %.
 
-## Leakage servo: a long MTE left the wake off with leakage
+## Wake with leakage: the fast servo state ends away from equilibrium
 
-- **Failed:** with MTE at W0.42 L4 the wake with 1 nA missed by 10.7 mV and 55.7 % at tt, and by 1.0 mV and 32.8 % with the faster level shift (schematic, wake with leakage).
-- **Cause:** `hold` fell by 13 to 25 mV as the fast tail stopped, while the slow tail (about 20 pA into 2 pF) moves `hold` at only 10 mV/ms, so MR carried tens of pA of the leakage for hundreds of us. MTE's length was the only change against a run that passed, and shorter lengths gave 21 % (L1), 13.6 % (L0.5) and 1.1 % (L0.15).
-- **Fix:** MTE is W0.42 L0.15. Its off current adds to the slow tail, which then takes up the step before the MIP at 40 us. The slow state keeps 56 deg at ff_hot with 1 nA, the tightest of its rows.
+- **Failed:** 40 us after release the rows with leakage miss on the extracted core: with 1 nA the one-MIP error is 26.0 % at tt and 25.0 % at ff_hot, and the baseline is 17.4 mV off at ss_cold, where the servo has not taken the leakage even 400 us later. With 0.2 nA the MIP misses by 2.8 to 6.9 % (`wake_leakage` bench, `signoff sim signoff/gaspar.toml wake_leakage` at each corner).
+- **Cause:** `hold` is the sum of CS's voltage and the servo's net current through RZ. During the window the replica is still settling and MR is nearly off, so tens of mV of `in - csa` drive tens of nA through RZ. When the fast tail stops, that part of `hold` goes with it, and the slow state (tens of pA into 2 pF) needs milliseconds to take up the remaining error. MR carries the difference meanwhile.
+- **Attempt 1, MTE length:** at L4, 33 % at tt with 1 nA (schematic, faster level shift). L1 gave 21 %, L0.5 13.6 % and L0.15 1.1 %, since its off current adds to the slow tail. With L0.15 the schematic met every wake row at the three corners, but the extracted core missed by 11.4 % at ss_cold and 2.7 % at ff_hot with 1 nA, the locked `wake_mip` by 2.9 % at tt with none, and the slow state kept only 49 deg at ff_hot.
+- **Attempt 2, window length:** MSC at L10, L14, L17 and L20 (extracted, MTE L0.15). No length met both states: L20 missed `wake_mip` at tt (2.9 %) and the 1 nA rows at ss_cold (11.4 %), L17 and L14 missed `wake_mip` at ss_cold (3.2 and 4.6 %), and L10 missed it at ff_hot (3.1 %), where `vg` was released while `irg` still overshot, and missed every 1 nA row by 80 % or more.
+- **Attempt 3, replica recovery and wake switch charge:** CIRD at 0.08 pF and MLA at W1 L2 shorten the return of `ir` after the boost, and MWK at W0.42 L0.35 injects a third of the charge. With MSC at L10 and MTE back at L4 the locked wake rows and every servo margin are met at the three corners (extracted), and this is the design as built. The 1 nA rows still miss as above. MWK's size made no difference and was left at W1 L0.5.
+- **Fix:** open. The rows stay in `signoff/pending` with the figures of the CI run. The servo needs a fast state that hands over to the slow one without losing its proportional part, for example a fast integrator of its own that is joined to CS only once `in - csa` has settled.
 
 ## 20 MIP reads high at ff_hot
 
 - **Failed:** at ff_hot a 20 MIP charge gives 9.772 mV per MIP against 9.528 mV for one MIP, +2.56 % against the 2 % of the row `charge_linearity` (schematics, `signoff sim signoff/gaspar.toml charge --corner ff_hot --schematic`). With 1 nA it is +1.85 %, and at tt and ss_cold the row holds.
 - **Cause:** at the peak about 8 % of a one-MIP charge is still on the sensor, since the loop's gain is finite. The amplifier's open-loop gain rises from 2,560 at rest to 5,160 with `csa` 0.6 V down, so a large charge leaves a smaller share behind. Holding `vg` with 10 uF changed nothing, so MR is not the cause, and no junction of a switch passes more than 0.03 % of the charge.
 - **Attempts:** M4, the output branch's load, was resized at the same W/L in the whole channel at ff_hot: W8 L8 gave +2.92 %, W4 L4 +3.15 % and W1 L1 +6.16 %, so W2 L2 as built is the best of them (schematics, the same bench on a copy of the tree).
-- **Fix:** open. The row is listed in `signoff/pending` with the figure of the CI run. A gain that does not move with the output level (a cascoded load, with its own bias line) is the next step, and it changes the drawn amplifier.
+- **Fix:** none in the amplifier. With the servo window as built (MSC L10, a small `ir` node, MTE L4) the extracted core gives +1.87 % at ff_hot, +0.65 % at tt and -0.24 % at ss_cold, and +0.91, -0.38 and -1.58 % with 1 nA (`charge` bench, extracted core). Which of those changes moved the figure was not traced. The margin at ff_hot is small, and a load whose gain does not move with the output level (a cascoded M4 with its own bias line) would widen it.
