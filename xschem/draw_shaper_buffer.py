@@ -25,7 +25,7 @@ def shaper(unit_length, cap_side):
     nets = ["cr"] + [f"r1n{i}" for i in range(1, 6)] + ["vbl"]
     for i in range(6):
         resistor(f"R1{letters[i]}", 300 + 120 * i, 0, nets[i], nets[i + 1])
-    sheet.text("R1 = 0.84 MOhm in 6 units. The unit length puts the peak at 0.96 us at tt in the channel, midway in ratio between\nthe limits at the crossings ff_hot_rchigh and ss_cold_rclow,\nwith tauF, the core's output resistance, the poly capacitance and the follower load included", 260, 60)
+    sheet.text("R1 = 0.84 MOhm in 6 units. The unit length puts the peak at 0.96 us at tt in the channel, midway in ratio between\nthe limits at the crossings ff_hot_rchigh and ss_cold_rclow with the reset on the vdd well,\nwith tauF, the core's output resistance, the poly capacitance and the follower load included", 260, 60)
 
     # R2, CR TO SH
     nets = ["cr"] + [f"r2n{i}" for i in range(1, 12)] + ["sh"]
@@ -58,7 +58,7 @@ def buffer():
 
 
 if __name__ == "__main__":
-    shaper(unit_length=140.2, cap_side=15.66).write("gaspar_shaper", "draw_shaper_buffer.py")
+    shaper(unit_length=141.9, cap_side=15.66).write("gaspar_shaper", "draw_shaper_buffer.py")
     buffer().write("gaspar_buffer", "draw_shaper_buffer.py")
     symbol("gaspar_shaper", SHAPER_PORTS)
     symbol("gaspar_buffer", BUFFER_PORTS)
