@@ -319,7 +319,7 @@ findings and what now covers each are below.
        MWK opens. MFB shorts R_f until then. The wake without leakage
        still meets its locked rows, but with leakage the fast state ends
        away from its equilibrium, and the rows with 0.2 and 1 nA miss
-       (26 % at tt with 1 nA, extracted core). Three attempts are
+       (27 % at tt with 1 nA, extracted core). Three attempts are
        recorded in ``doc/failures.md`` and the rows are listed in
        ``signoff/pending``.
      - ``wake_leakage`` bench, own rows ``wake_leakage_baseline_*`` and

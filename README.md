@@ -1,8 +1,8 @@
 # Gaspar
 
-Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.6 mV (tt, extracted core, results below) with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
+Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.4 mV (tt, extracted core, results below) with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
 
-The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature.
+The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. A slow leakage servo (MLK on `in`) takes the sensor's DC leakage, so that MR carries a few pA and keeps its resistance.
 
 ```
                  Cf 20 fF
@@ -32,42 +32,58 @@ The channel collects holes, so the amplifier output steps down. Its technique is
 
 ## Results
 
-The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of 4d82e8a on 2026-12-24. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF PASS for `signoff/gaspar.toml` and for `signoff/core.toml`, and `.ci/run` took 657 s. `signoff run --release` on both configurations, in the same clone after that run, also ended in SIGNOFF PASS. The crossing row in `signoff/pending` is the project's own and is not one of signoff's items, so it does not hold the release back.
+The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of a2e5fbd on 2026-12-25. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF OPEN for `signoff/gaspar.toml`, because the four rows of the wake with leakage miss and are listed in `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every row of the specification is met. `.ci/run` took 725 s on 8 cores. `signoff run --release` was not run on this version.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 1 pF (estimate from .noise) | at most 160 e- | 113.5 | 103.4 | 130.1 |
-| ENC at typical (stretch) | at most 110 e- | 113.5, missed | | |
+| ENC at 1 pF (estimate from .noise) | at most 160 e- | 111.1 | 100.0 | 129.2 |
+| ENC at typical (stretch) | at most 110 e- | 111.1, missed | | |
 | core open-loop DC gain | at least 60 dB | 74.2 | 76.7 | 68.1 |
-| charge-loop phase margin | at least 55 deg | 109.2 | 105.9 | 112.9 |
-| baseline amplifier phase margin | at least 55 deg | 85.9 | 86.8 | 85.4 |
-| one-MIP peak at `out` | 6 to 12 mV at tt, 5 to 14 mV | 7.58 | 6.63 | 8.51 |
-| peaking time | 0.7 to 1.3 us | 0.979 | 1.127 | 0.851 |
-| active power | at most 360 uW at tt | 163 | | |
-| power-down current | at most 1 uA | 0.0020 | 0.0005 | 0.247 |
-| baseline error 40 us after release | at most 3 mV | 0.16 | 0.20 | 0.24 |
-| one-MIP error 40 us after release | at most 2 % | 0.58 | 0.10 | 0.27 |
-| baseline after trim, 30 mismatch samples | at most 3 mV | worst 2.27 | | |
-| baseline spread before trim (sigma) | printed | 5.89 mV | | |
-| model against transistors, one-MIP peak | at most 5 % | 0.62 | 0.68 | 0.60 |
-| charge INL to 80,000 e-, model (stretch) | at most 1 % | 0.84 | 0.31 | 12.1, missed |
-| one-MIP peak, model | 6 to 12 mV at tt, 5 to 14 mV | 7.62 | 6.67 | 8.56 |
-| peaking time, model | 0.7 to 1.3 us | 1.003 | 1.147 | 0.878 |
-| reset resistance against N^2 UT / Ir | within 15 % | +0.5 | +10.4 | -13.3 |
-| reset resistance spread (sigma, 30 samples) | printed | 8.4 % | | |
-| one-MIP peak with 1 nA into `in` | 5 to 14 mV | 6.58 | 5.71 | 7.50 |
-| peaking time with 1 nA into `in` | 0.7 to 1.3 us | 0.831 | 0.963 | 0.727 |
-| largest leakage that the one-MIP rows take | printed | 10 nA | 1 nA | 1 nA |
-| settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | 100 us | 120 us |
-| charge at `in` from a 1 mV `vdd` step | printed | -6,500 e- | -6,535 e- | -6,454 e- |
+| charge-loop phase margin | at least 55 deg | 106.1 | 102.3 | 112.8 |
+| baseline amplifier phase margin | at least 55 deg | 85.9 | 86.7 | 85.3 |
+| one-MIP peak at `out` | 6 to 12 mV at tt, 5 to 14 mV | 7.44 | 6.55 | 8.32 |
+| peaking time | 0.7 to 1.3 us | 0.959 | 1.131 | 0.807 |
+| active power | at most 360 uW at tt | 164 | | |
+| power-down current | at most 1 uA | 0.0020 | 0.0005 | 0.232 |
+| baseline error 40 us after release | at most 3 mV | 0.18 | 0.32 | 0.23 |
+| one-MIP error 40 us after release | at most 2 % | 1.12 | 0.45 | 0.30 |
+| baseline after trim, 30 mismatch samples | at most 3 mV | worst 2.02 | | |
+| baseline spread before trim (sigma) | printed | 7.15 mV | | |
+| model against transistors, one-MIP peak | at most 5 % | 0.48 | 0.55 | 0.63 |
+| charge INL to 80,000 e-, model (stretch) | at most 1 % | 0.14 | 0.23 | 0.21 |
+| one-MIP peak, model | 6 to 12 mV at tt, 5 to 14 mV | 7.40 | 6.52 | 8.27 |
+| peaking time, model | 0.7 to 1.3 us | 0.980 | 1.132 | 0.834 |
+| reset resistance against N^2 UT / Ir | within 15 % | -3.7 | +13.9 | -13.1 |
+| reset resistance spread (sigma, 30 samples) | printed | 6.0 % | | |
+| Vds of the replica's cascode MC | at least 4 UT | 18.3 | 30.1 | 8.7 |
+| one-MIP peak with 1 nA into `in` | 5 to 14 mV | 7.48 | 6.60 | 8.38 |
+| peaking time with 1 nA into `in` | 0.7 to 1.3 us | 0.963 | 1.131 | 0.811 |
+| peaking time with 0.2 nA into `in` | 0.7 to 1.3 us | 0.963 | 1.131 | 0.807 |
+| one-MIP peak with 0.2 nA against none | within 5 % | +0.10 | +0.16 | +0.19 |
+| one-MIP peak with 1 nA against none | within 5 % | +0.59 | +0.76 | +0.71 |
+| largest leakage that the one-MIP rows take | printed | 5 nA | 5 nA | 5 nA |
+| wake baseline error with 0.2 nA | at most 3 mV | 4.51, missed | 2.64 | 1.72 |
+| wake baseline error with 1 nA | at most 3 mV | 6.27, missed | 17.7, missed | 0.32 |
+| wake one-MIP error with 0.2 nA | at most 2 % | 2.78, missed | 4.08, missed | 7.04, missed |
+| wake one-MIP error with 1 nA | at most 2 % | 27.0, missed | reference MIP lost, missed | 25.4, missed |
+| servo phase margin, slow state, 0.2 and 1 nA | at least 55 deg | 87.7, 77.9 | 87.3, 77.0 | 88.4, 80.1 |
+| servo phase margin, fast state, 0.2 and 1 nA | at least 55 deg | 64.7, 59.2 | 67.5, 57.8 | 60.3, 59.6 |
+| servo phase margin at 10 nA, slow and fast | printed | 22.0, 21.3 | 22.5, 20.5 | 28.5, 25.7 |
+| 20 MIP against twenty one-MIP peaks, 0 and 1 nA | within 2 % | +0.65, -0.38 | -0.24, -1.58 | +1.87, +0.91 |
+| `csa` above the cascode floor, 20 MIP with 1 nA | printed | 114.6 mV | 1.8 mV | 237.4 mV |
+| recovery to 1 mV after 20 MIP, 0 and 1 nA | printed | 22.1, 22.5 us | 74.3, 72.6 us | 19.8, 20.0 us |
+| switch junction charge, worst of 5 to 20 MIP, 0 and 1 nA, power-down | at most 1 % | 1.5e-6 | 2.6e-7 | 0.011 |
+| junction charge of any core transistor, same cases | at most 1 % | 2.4e-6 | 2.6e-7 | 0.011 |
+| settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | not within 1 ms | 80 us |
+| charge at `in` from a 1 mV `vdd` step | printed | -6,589 e- | -6,614 e- | -6,506 e- |
 
-The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 74.2, 76.7 and 68.1 dB at tt, ss_cold and ff_hot.
+The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 68.1 dB at ff_hot, its lowest corner.
 
 ![One MIP at out at the three corners and the output noise density at tt, extracted core](doc/pulse_noise.png)
 
 ![Release of pd and one MIP 40 us later at the three corners, extracted core](doc/wake.png)
 
-Every transistor bench but `trim` is also run outside CI at five crossings of the specification's ranges (`make crossings`, with `signoff sim` on `bench/crossings.toml`). Every row of the specification holds there. The project's own row `leakage_peaking` fails at ss_cold_rclow and is listed in `signoff/pending`. The figures and the run that made them are in `doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
+Every transistor bench but `trim` is also run outside CI at five crossings of the specification's ranges (`make crossings`, with `signoff sim` on `bench/crossings.toml`). Every row of the specification holds there. Of the project's own rows, the wake with leakage misses there as in CI, and 20 MIP is compressed at ss_cold_rclow, which `signoff/pending` lists. The figures and the run that made them are in `doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
 
 ## Drawn core
 
@@ -94,9 +110,9 @@ From a fresh clone, on a machine with the tools below:
 
 The channel has usage rules that come from the design reviews:
 
-- `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt (`powerup` bench, extracted core, CI run above).
-- A 1 mV step on `vdd` with a 100 ns edge puts about 6,500 e- into `in` (`supply` bench, extracted core, CI run above), so the channel's supply must be regulated and decoupled.
-- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (26 % off at tt with 1 nA, `wake_leakage` bench), and those rows are open in `signoff/pending`.
+- `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt and ss_cold (`powerup` bench, extracted core, CI run above).
+- A 1 mV step on `vdd` with a 100 ns edge puts about 6,600 e- into `in` (`supply` bench, extracted core, CI run above), so the channel's supply must be regulated and decoupled.
+- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (27 % off at tt with 1 nA, `wake_leakage` bench), and those rows are open in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and Icarus).
 

@@ -354,7 +354,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Wake with leakage: the fast servo state ends away from equilibrium
 
-- **Failed:** 40 us after release the rows with leakage miss on the extracted core: with 1 nA the one-MIP error is 26.0 % at tt and 25.0 % at ff_hot, and the baseline is 17.4 mV off at ss_cold, where the servo has not taken the leakage even 400 us later. With 0.2 nA the MIP misses by 2.8 to 6.9 % (`wake_leakage` bench, `signoff sim signoff/gaspar.toml wake_leakage` at each corner).
+- **Failed:** 40 us after release the rows with leakage miss on the extracted core: with 1 nA the one-MIP error is 27.0 % at tt and 25.4 % at ff_hot, and the baseline is 17.7 mV off at ss_cold, where the servo has not taken the leakage even 400 us later. With 0.2 nA the MIP misses by 2.8 to 7.0 % (`wake_leakage` bench, CI run of the README).
 - **Cause:** `hold` is the sum of CS's voltage and the servo's net current through RZ. During the window the replica is still settling and MR is nearly off, so tens of mV of `in - csa` drive tens of nA through RZ. When the fast tail stops, that part of `hold` goes with it, and the slow state (tens of pA into 2 pF) needs milliseconds to take up the remaining error. MR carries the difference meanwhile.
 - **Attempt 1, MTE length:** at L4, 33 % at tt with 1 nA (schematic, faster level shift). L1 gave 21 %, L0.5 13.6 % and L0.15 1.1 %, since its off current adds to the slow tail. With L0.15 the schematic met every wake row at the three corners, but the extracted core missed by 11.4 % at ss_cold and 2.7 % at ff_hot with 1 nA, the locked `wake_mip` by 2.9 % at tt with none, and the slow state kept only 49 deg at ff_hot.
 - **Attempt 2, window length:** MSC at L10, L14, L17 and L20 (extracted, MTE L0.15). No length met both states: L20 missed `wake_mip` at tt (2.9 %) and the 1 nA rows at ss_cold (11.4 %), L17 and L14 missed `wake_mip` at ss_cold (3.2 and 4.6 %), and L10 missed it at ff_hot (3.1 %), where `vg` was released while `irg` still overshot, and missed every 1 nA row by 80 % or more.
