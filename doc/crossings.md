@@ -14,33 +14,59 @@ CI runs every bench at tt, ss_cold and ff_hot, where process, supply, temperatur
 
 ## Results
 
-The figures come from the extracted `gaspar_amp` and `gaspar_reset` and the schematics of the other leaves at f16ac1d, from `make crossings CROSSING_JOBS=4` run on 2026-12-24, which took about 25 minutes. The `wake` runs at four of the crossings found no layout in that run, because the layout was rebuilt while they started, so those four were run again by the same `signoff sim` command and their output replaced in `build/crossings/`.
+The figures come from the extracted `gaspar_amp` and `gaspar_reset` and the schematics of the other leaves at a2e5fbd, from `make crossings CROSSING_JOBS=7` run on 2026-12-25, which took about 15 minutes.
 
 | row | limit | ff_hot_lowv | ff_hot_rchigh | ss_cold_rclow | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|
-| enc | at most 160 e- | 132.2 | 132.1 | 99.82 | 101 | 128 |
-| enc_typical | at most 110 e-, at tt only | 132.2 | 132.1 | 99.82 | 101 | 128 |
+| enc | at most 160 e- | 130.5 | 127.2 | 99.02 | 98.94 | 125.4 |
+| enc_typical | at most 110 e-, at tt only | 130.5 | 127.2 | 99.02 | 98.94 | 125.4 |
 | gain | at least 60 dB | 67.98 | 68.1 | 76.71 | 76.41 | 69.87 |
-| phase_margin | at least 55 deg | 113.2 | 108.6 | 110.6 | 107.9 | 110.5 |
-| baseline_stability | at least 55 deg | 85.49 | 86.57 | 85.7 | 85.98 | 85.76 |
-| mip_typical | 6 to 12 mV, at tt only | 8.422 | 6.505 | 8.755 | 7.653 | 7.467 |
-| mip | 5 to 14 mV | 8.422 | 6.505 | 8.755 | 7.653 | 7.467 |
-| peaking_time | 0.7 to 1.3 us | 0.8547 | 1.291 | 0.7347 | 0.9387 | 1.027 |
-| wake_baseline | at most 3 mV | 0.2813 | 0.0037 | 0.1007 | 0.0823 | 0.094 |
-| wake_mip | at most 2 % | 0.3162 | 0.7073 | 0.1074 | 1.309 | 0.9133 |
-| power | at most 360 uW, at tt only | 156.3 | 176.8 | 149.8 | 160.9 | 165.7 |
-| sleep_current | at most 1 uA | 0.1838 | 0.2409 | 0.0004708 | 0.0005572 | 0.03333 |
-| reset_tracking | -15 to 15 % | -12.51 | -13.27 | 10.41 | 8.613 | -9.726 |
-| leakage_mip | 5 to 14 mV | 7.44 | 5.67 | 7.609 | 6.603 | 6.51 |
-| leakage_peaking | 0.7 to 1.3 us | 0.7347 | 1.099 | **0.6267 missed** | 0.7947 | 0.8747 |
-| leakage_taken | printed, nA | 1 | 2 | 0 | 10 | 5 |
-| powerup_settle | printed, us | 120 | 140 | 180 | 340 | 200 |
-| supply_charge | printed, e- | -6472 | -6542 | -6463 | -6500 | -6498 |
+| phase_margin | at least 55 deg | 113.4 | 105 | 108.6 | 104.1 | 108.1 |
+| baseline_stability | at least 55 deg | 85.38 | 86.53 | 85.61 | 85.93 | 85.69 |
+| mip_typical | 6 to 12 mV, at tt only | 8.267 | 6.383 | 8.637 | 7.524 | 7.323 |
+| mip | 5 to 14 mV | 8.267 | 6.383 | 8.637 | 7.524 | 7.323 |
+| peaking_time | 0.7 to 1.3 us | 0.8107 | 1.287 | 0.7027 | 0.9267 | 1.003 |
+| wake_baseline | at most 3 mV | 0.487 | 0.3121 | 0.3942 | 0.4102 | 0.3667 |
+| wake_mip | at most 2 % | 0.03269 | 0.5344 | 0.04627 | 0.371 | 0.2321 |
+| power | at most 360 uW, at tt only | 157.3 | 177.9 | 150.8 | 161.9 | 166.7 |
+| sleep_current | at most 1 uA | 0.1699 | 0.2261 | 0.0004767 | 0.0005604 | 0.03235 |
+| reset_tracking | -15 to 15 % | -12.8 | -13.11 | 13.93 | 4.517 | -11.52 |
+| reset_cascode_vds | at least 4 UT | 8.768 | 8.746 | 30.05 | 25.56 | 11.9 |
+| leakage_mip | 5 to 14 mV | 8.324 | 6.429 | 8.702 | 7.582 | 7.369 |
+| leakage_peaking | 0.7 to 1.3 us | 0.8147 | 1.291 | 0.7067 | 0.9307 | 1.007 |
+| leakage_mip_change_0p2na | -5 to 5 % | 0.1766 | 0.1708 | 0.1609 | 0.05449 | 0.05599 |
+| leakage_mip_change_1na | -5 to 5 % | 0.698 | 0.7128 | 0.7537 | 0.7669 | 0.6295 |
+| leakage_peaking_0p2na | 0.7 to 1.3 us | 0.8107 | 1.287 | 0.7067 | 0.9267 | 1.003 |
+| wake_leakage_baseline_0p2na | at most 3 mV | 0.0813 | 0.9524 | 0.6258 | 1.698 | 0.9118 |
+| wake_leakage_baseline_1na | at most 3 mV | **5.5 missed** | **19.04 missed** | **3.64 missed** | **8.537 missed** | 0.1271 |
+| wake_leakage_mip_0p2na | at most 2 % | **3.332 missed** | **19.88 missed** | 0.9819 | **5.273 missed** | **5.624 missed** |
+| wake_leakage_mip_1na | at most 2 % | **20.1 missed** | **303.4 missed** | **383.4 missed** | **7.623 missed** | **53.7 missed** |
+| leakage_taken | printed, nA | 5 | 2 | 5 | 5 | 5 |
+| servo_margin_slow_0p2na | at least 55 deg | 88.51 | 88.78 | 86.74 | 87.2 | 88.42 |
+| servo_margin_slow_1na | at least 55 deg | 80.48 | 81.99 | 74.38 | 76.61 | 80.5 |
+| servo_margin_slow_10na | printed, deg | 30.46 | 38.27 | 14.31 | 17.16 | 31.87 |
+| servo_margin_fast_0p2na | at least 55 deg | 59.65 | 69.18 | 60.36 | 66.27 | 62.39 |
+| servo_margin_fast_1na | at least 55 deg | 59.71 | 60.22 | 58.39 | 55.75 | 62.43 |
+| servo_margin_fast_10na | printed, deg | 25.99 | 22.92 | 21.33 | 16.95 | 26.29 |
+| charge_linearity | -2 to 2 % | 1.736 | 1.548 | **-7.622 missed** | 0.2329 | 1.302 |
+| charge_linearity_leakage | -2 to 2 % | 0.7769 | 0.5941 | **-8.986 missed** | -1.145 | 0.4037 |
+| csa_headroom | printed, mV | 67.18 | 396.9 | -79.62 | 57.16 | 185.6 |
+| charge_recovery | printed, us | 19.81 | 27.89 | 62.24 | 22.8 | 22.81 |
+| charge_recovery_leakage | printed, us | 19.97 | 27.61 | 61.53 | 23.43 | 22.92 |
+| switch_junctions | at most 1 % | 0.01095 | 0.01161 | 7.611e-07 | 1.742e-07 | 0.006123 |
+| switch_junctions_leakage | at most 1 % | 0.009956 | 0.0107 | 7.251e-07 | 1.735e-07 | 0.005662 |
+| switch_junctions_powerdown | at most 1 % | 0.0005 | 0.0004848 | 1.566e-08 | 1.499e-08 | 0.0005395 |
+| core_junctions | at most 1 % | 0.01146 | 0.01161 | 7.611e-07 | 1.742e-07 | 0.006123 |
+| core_junctions_leakage | at most 1 % | 0.01153 | 0.0107 | 7.251e-07 | 1.735e-07 | 0.005662 |
+| core_junctions_powerdown | at most 1 % | 0.001664 | 0.00162 | 2.127e-08 | 2.528e-08 | 0.001765 |
+| powerup_settle | printed, us | 80 | 120 | 1000 | 820 | 120 |
+| supply_charge | printed, e- | -6508 | -6629 | -6508 | -6585 | -6581 |
 
 ## Reading the table
 
 - With `--corner`, signoff judges every row at the corner given, including the rows that the specification states at tt alone (`enc_typical`, `mip_typical`, `power`). These are printed here and not judged.
 - Every row of the specification holds at every crossing.
-- The project's own row `leakage_peaking` fails at ss_cold_rclow: with 1 nA of DC leakage into `in` the peaking time is 0.627 us against 0.735 us without leakage. Leakage shortens the pulse most where the pulse is already shortest, and `vg` follows `csa` within the pulse through the gate capacitance of the replica. The attempts to mend it are in `doc/failures.md`, and the case stays listed in `signoff/pending`.
-- The thinnest margins of the rows that hold are the peaking time at ff_hot_rchigh (1.291 us, 0.7 % below the limit), the reset tracking at ff_hot_rchigh (-13.27 % against 15 %) and the peaking time with 1 nA of leakage at ff_hot_lowv (0.735 us).
-- The channel takes 1 nA of leakage at ff_hot_lowv, 2 nA at ff_hot_rchigh, 5 nA at tt_hot and 10 nA at tt_cold, and none at ss_cold_rclow.
+- The thinnest margins of the rows that hold are the peaking time at ss_cold_rclow (0.703 us) and at ff_hot_rchigh (1.287 us), the reset tracking at ss_cold_rclow (+13.93 % against 15 %), and the servo's fast state at tt_cold with 1 nA (55.75 deg).
+- The leakage no longer shortens the pulse: at ss_cold_rclow the peaking time is 0.703 us with and without 1 nA, since the servo, not MR, carries the leakage. The one-MIP rows hold up to 5 nA at four crossings and up to 2 nA at ff_hot_rchigh.
+- The wake with leakage misses at every crossing, as in CI, and is listed in `signoff/pending` with its attempts in `doc/failures.md`.
+- At ss_cold_rclow 20 MIP reads -7.6 % against twenty one-MIP peaks (-9.0 % with 1 nA), because `csa` falls 80 mV below the amplifier's cascode floor there. That case is listed in `signoff/pending` as `crossing_charge_linearity`.
