@@ -67,6 +67,6 @@ The figures come from the extracted `gaspar_amp` and `gaspar_reset` and the sche
 - With `--corner`, signoff judges every row at the corner given, including the rows that the specification states at tt alone (`enc_typical`, `mip_typical`, `power`). These are printed here and not judged.
 - Every row of the specification holds at every crossing.
 - The thinnest margins of the rows that hold are the peaking time at ss_cold_rclow (0.703 us) and at ff_hot_rchigh (1.287 us), the reset tracking at ss_cold_rclow (+13.93 % against 15 %), and the servo's fast state at tt_cold with 1 nA (55.75 deg).
-- The leakage no longer shortens the pulse: at ss_cold_rclow the peaking time is 0.703 us with and without 1 nA, since the servo, not MR, carries the leakage. The one-MIP rows hold up to 5 nA at four crossings and up to 2 nA at ff_hot_rchigh.
+- The leakage no longer shortens the pulse: at ss_cold_rclow the peaking time is 0.707 us with 1 nA against 0.703 us without, since the servo, not MR, carries the leakage. The one-MIP rows hold up to 5 nA at four crossings and up to 2 nA at ff_hot_rchigh.
 - The wake with leakage misses at every crossing, as in CI, and is listed in `signoff/pending` with its attempts in `doc/failures.md`.
 - At ss_cold_rclow 20 MIP reads -7.6 % against twenty one-MIP peaks (-9.0 % with 1 nA), because `csa` falls 80 mV below the amplifier's cascode floor there. That case is listed in `signoff/pending` as `crossing_charge_linearity`.
