@@ -322,7 +322,7 @@ findings and what now covers each are below.
        (27 % at tt with 1 nA, extracted core). Three attempts are
        recorded in ``doc/failures.md`` and the rows are listed in
        ``signoff/pending``.
-     - ``wake_leakage`` bench, own rows ``wake_leakage_baseline_*`` and
+     - ``wake`` bench with 0.2 and 1 nA, own rows ``wake_leakage_baseline_*`` and
        ``wake_leakage_mip_*`` at 0.2 and 1 nA at every corner, open;
        ``servo`` bench, own rows ``servo_margin_*`` in both states, met.
    * - DR28
@@ -333,8 +333,8 @@ findings and what now covers each are below.
        8.51 mV for one, and the failure note and the model blamed MR.
      - MWK's body is on vdd and it is W1 L0.5 lvt, about 164 kOhm at
        ss_cold with that back bias. MWS, MWT and MR's own well are gone.
-       The largest charge through any switch junction is 0.03 % of the
-       signal (ff_hot, schematics). The note and the model's
+       The largest charge through any switch junction is 0.011 % of the
+       signal (ff_hot, extracted core). The note and the model's
        large-charge term now name the amplifier's gain over its swing.
        20 MIP reads +1.87 % against twenty one-MIP peaks at ff_hot
        (extracted core), inside the 2 % row.

@@ -255,12 +255,10 @@ class Channel:
     and the follower.
 
     The reset's current from in is MR's channel plus the current of every junction on in whose body is
-    elsewhere. MR saturates near UT / RF and takes little of a large charge before the peak. A junction
-    on in inside a well on csa conducts once a large charge pulls csa some 0.4 V below in, which is what
-    compressed 20 MIP by 19 % at ff_hot while the wake switches sat in such a well (DR28). With every
-    body on vdd the junction term is reverse leakage only, and the large-charge term is the amplifier's
+    elsewhere. MR saturates near UT / RF and takes little of a large charge before the peak, and with
+    every body on vdd the junction term is reverse leakage only. The large-charge term is the amplifier's
     gain over its swing: the charge left on the sensor at the peak falls as the gain rises with csa
-    pulled down (M4 deeper in saturation), and grows as csa nears the cascode floor."""
+    pulled down, and grows as csa nears the cascode floor."""
 
     def __init__(self, parameters, sensor=SENSOR):
         p = self.parameters = parameters

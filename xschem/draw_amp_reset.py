@@ -54,7 +54,7 @@ for index in range(CASCODES):
     sheet.mos("pfet", f"MC{index + 1}", 120 * (index % 25), 1000 + 120 * (index // 25), UNIT_W, UNIT_L, 1, "ir", "irg",
               "replica_drain", "vdd", model="pfet_01v8_lvt")
 sheet.text(f"MC: {CASCODES} more units, body on vdd as MREP, hold MREP near 2 UT of Vds. Their drains sit on ir, one level "
-           "shift below their gates, so they keep 9 UT or more of Vds at ff_hot. With their body on csa, MC and MREP saw "
+           "shift below their gates, so they keep about 9 UT of Vds at ff_hot. With their body on csa, MC and MREP saw "
            f"different back bias and RF moved 60 points over the corners. {REPLICAS} replicas centre RF between ss_cold and ff_hot", 0, 940)
 sheet.mos("pfet", "MSW", 0, 200, 4, 1, 1, "replica", "pd", "csa", "csa", model="pfet_01v8_lvt")
 sheet.text("MSW opens with pd high (DR1); lvt with body on csa, so its drop stays near 0.1 mV with csa at 0.8 V (ss_cold)", 60, 170)
@@ -128,7 +128,7 @@ sheet.text("MLK sinks the DC leakage of in, so MR carries almost none. Narrow, f
 sheet.mos("pfet", "MXA", 300, 2200, 5, 2, 1, "servo_a", "in", "servo_tail", "vdd", model="pfet_01v8_lvt")
 sheet.mos("pfet", "MXB", 600, 2200, 4, 2, 1, "hold", "csa", "servo_tail", "vdd", model="pfet_01v8_lvt")
 sheet.text("MXA MXB compare in with csa. A pfet pair, so that hold reaches down to vss. MXA is 1.25 times wider, so "
-           "hold falls until csa sits about 8 mV below in: with no leakage MLK is off, and MR carries a few pA at most",
+           "in the slow state csa sits about 7 mV below in at 1 nA, so MR carries a few pA",
            300, 2140)
 sheet.mos("nfet", "MXC", 300, 2400, 0.42, 2, 1, "servo_a", "servo_a", "vss", "vss")
 sheet.mos("nfet", "MXD", 600, 2400, 0.42, 2, 1, "hold", "servo_a", "vss", "vss")
@@ -158,7 +158,7 @@ sheet.text("MBS: two W0.42 L8 units off vbp, about 0.1 uA of tail while settle i
 nodes = ["hold"] + [f"zero{index}" for index in range(1, ZERO_PIECES)] + ["integ"]
 for index in range(ZERO_PIECES):
     sheet.res(f"RZ{index + 1}", 2400 + 120 * index, 2400, 90, nodes[index], nodes[index + 1], "vss")
-sheet.text(f"RZ: {ZERO_PIECES} x L90, {ZERO_PIECES / 10:g} MOhm. Its zero with CS near 2 us gives the fast state its phase margin once MWK is open; "
+sheet.text(f"RZ: {ZERO_PIECES} x L90, {ZERO_PIECES / 10:g} MOhm. Its zero with CS near 5 us gives the fast state its phase margin once MWK is open; "
            "the slow state drops almost nothing across it", 2400, 2340)
 for index in range(2):
     sheet.cap(f"CS{index + 1}", 2400 + 120 * index, 2600, 22.2, 22.2, "integ", "vss")

@@ -112,7 +112,7 @@ The channel has usage rules that come from the design reviews:
 
 - `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt and ss_cold (`powerup` bench, extracted core, CI run above).
 - A 1 mV step on `vdd` with a 100 ns edge puts about 6,600 e- into `in` (`supply` bench, extracted core, CI run above), so the channel's supply must be regulated and decoupled.
-- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (27 % off at tt with 1 nA, `wake_leakage` bench), and those rows are open in `signoff/pending`.
+- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (27 % off at tt with 1 nA, `wake` bench, extracted core, CI run above), and those rows are open in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and Icarus).
 

@@ -113,7 +113,7 @@ The routed block has 28.8 ns of setup slack and 0.20 ns of hold slack at the wor
 - `pd` must be held high while the supply ramps. With `pd` low through a 1 ms ramp the wake window never opens, and the channel has not settled 1 ms after the ramp at tt and ss_cold (`powerup` bench, extracted core, CI run above). Releasing `pd` after the supply is up gives the 40 us wake above.
 - The supply must be quiet within the shaping time. A 1 mV step on `vdd` with a 100 ns edge puts about 6,600 e- into `in` (`supply` bench, extracted core, CI run above), which is 1.6 MIP, so the supply seen by the channel should be regulated and decoupled to keep such steps well below 20 uV, which is about one ENC.
 - DC leakage into `in` from 0 to 1 nA is part of the operating range in steady state. With 1 nA the one-MIP peak moves by +0.59, +0.76 and +0.71 % at tt, ss_cold and ff_hot, and the one-MIP figures hold up to 5 nA at every corner (`leakage` bench, extracted core, CI run above).
-- With leakage the wake is slower than 40 us. With 1 nA the MIP 40 us after release is 27 % off at tt and 25 % at ff_hot, and at ss_cold the servo has not taken the leakage 400 us after release (`wake_leakage` bench, extracted core, CI run above). Power pulsing with a leaky sensor must allow for this, or keep `pd` low between bunch trains. These rows are listed as open in `signoff/pending`.
+- With leakage the wake is slower than 40 us. With 1 nA the MIP 40 us after release is 27 % off at tt and 25 % at ff_hot, and at ss_cold the servo has not taken the leakage 400 us after release (`wake` bench, extracted core, CI run above). Power pulsing with a leaky sensor must allow for this, or keep `pd` low between bunch trains. These rows are listed as open in `signoff/pending`.
 - After a large charge the baseline needs time. After 20 MIP (80,000 e-) `out` is back within 1 mV of its baseline after 22.1 us at tt, 74.3 us at ss_cold and 19.8 us at ff_hot, and after 22.5, 72.6 and 20.0 us with 1 nA (`charge` bench, extracted core, CI run above).
-- Large charges are linear to 20 MIP. The peak per MIP at 20 MIP is within +0.65, -0.24 and +1.87 % of one MIP at tt, ss_cold and ff_hot, and within -0.38, -1.58 and +0.91 % with 1 nA (`charge` bench). At ss_cold with 1 nA, 20 MIP takes `csa` to 1.8 mV above the amplifier's cascode floor, so larger charges there are compressed. No junction of a switch passes more than 0.03 % of the signal charge (`junctions` bench).
+- Large charges are linear to 20 MIP. The peak per MIP at 20 MIP is within +0.65, -0.24 and +1.87 % of one MIP at tt, ss_cold and ff_hot, and within -0.38, -1.58 and +0.91 % with 1 nA (`charge` bench, extracted core, CI run above). At ss_cold with 1 nA, 20 MIP takes `csa` to 1.8 mV above the amplifier's cascode floor, so larger charges there are compressed. No junction of a switch passes more than 0.011 % of the signal charge (`junctions` bench, extracted core, CI run above).
 - The trim is set in production by reading `out` at each code and searching the code (`gaspar/trim.py`). The code is held through power-down, and `rst_n` returns it to 1000b.

@@ -354,7 +354,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Wake with leakage: the fast servo state ends away from equilibrium
 
-- **Failed:** 40 us after release the rows with leakage miss on the extracted core: with 1 nA the one-MIP error is 27.0 % at tt and 25.4 % at ff_hot, and the baseline is 17.7 mV off at ss_cold, where the servo has not taken the leakage even 400 us later. With 0.2 nA the MIP misses by 2.8 to 7.0 % (`wake_leakage` bench, CI run of the README).
+- **Failed:** 40 us after release the rows with leakage miss on the extracted core: with 1 nA the one-MIP error is 27.0 % at tt and 25.4 % at ff_hot, and the baseline is 17.7 mV off at ss_cold, where the servo has not taken the leakage even 400 us later. With 0.2 nA the MIP misses by 2.8 to 7.0 % (`wake` bench, CI run of the README).
 - **Cause:** `hold` is the sum of CS's voltage and the servo's net current through RZ. During the window the replica is still settling and MR is nearly off, so tens of mV of `in - csa` drive tens of nA through RZ. When the fast tail stops, that part of `hold` goes with it, and the slow state (tens of pA into 2 pF) needs milliseconds to take up the remaining error. MR carries the difference meanwhile.
 - **Attempt 1, MTE length:** at L4, 33 % at tt with 1 nA (schematic, faster level shift). L1 gave 21 %, L0.5 13.6 % and L0.15 1.1 %, since its off current adds to the slow tail. With L0.15 the schematic met every wake row at the three corners, but the extracted core missed by 11.4 % at ss_cold and 2.7 % at ff_hot with 1 nA, the locked `wake_mip` by 2.9 % at tt with none, and the slow state kept only 49 deg at ff_hot.
 - **Attempt 2, window length:** MSC at L10, L14, L17 and L20 (extracted, MTE L0.15). No length met both states: L20 missed `wake_mip` at tt (2.9 %) and the 1 nA rows at ss_cold (11.4 %), L17 and L14 missed `wake_mip` at ss_cold (3.2 and 4.6 %), and L10 missed it at ff_hot (3.1 %), where `vg` was released while `irg` still overshot, and missed every 1 nA row by 80 % or more.
@@ -367,3 +367,21 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Cause:** at the peak about 8 % of a one-MIP charge is still on the sensor, since the loop's gain is finite. The amplifier's open-loop gain rises from 2,560 at rest to 5,160 with `csa` 0.6 V down, so a large charge leaves a smaller share behind. Holding `vg` with 10 uF changed nothing, so MR is not the cause, and no junction of a switch passes more than 0.03 % of the charge.
 - **Attempts:** M4, the output branch's load, was resized at the same W/L in the whole channel at ff_hot: W8 L8 gave +2.92 %, W4 L4 +3.15 % and W1 L1 +6.16 %, so W2 L2 as built is the best of them (schematics, the same bench on a copy of the tree).
 - **Fix:** none in the amplifier. With the servo window as built (MSC L10, a small `ir` node, MTE L4) the extracted core gives +1.87 % at ff_hot, +0.65 % at tt and -0.24 % at ss_cold, and +0.91, -0.38 and -1.58 % with 1 nA (`charge` bench, extracted core). Which of those changes moved the figure was not traced. The margin at ff_hot is small, and a load whose gain does not move with the output level (a cascoded M4 with its own bias line) would widen it.
+
+## Model's MR deck with two sources on hold
+
+- **Failed:** the `model` bench stopped with "device already exists" on `vhold` once the reset had its servo ports.
+- **Cause:** `hold` and `sink` are two ports joined on one net in the channel, and the MR deck wrote a held source for each port.
+- **Fix:** the deck writes one source for each net (`gaspar/blocks.py`).
+
+## Peaking time at ss_cold_rclow below 0.7 us with the new reset
+
+- **Failed:** at the crossing ss_cold_rclow the locked `peaking_time` row gave 0.699 us against its 0.7 us limit (extracted core, `make crossings`). The same crossing gave 0.735 us before the reset moved to the vdd well.
+- **Cause:** not traced to one device. The reset's units are twice as wide and their well no longer follows `in`, so the capacitance along MR now sits on an AC ground.
+- **Fix:** the shaper's resistor unit is 1.2 % longer (141.9 um), which centres the peaking time again between ss_cold_rclow (0.703 us) and ff_hot_rchigh (1.287 us). Both margins are below 1 %.
+
+## 20 MIP compressed at ss_cold_rclow
+
+- **Failed:** at the crossing ss_cold_rclow 20 MIP reads -7.6 % against twenty one-MIP peaks, and -9.0 % with 1 nA (`charge` bench, extracted core, `make crossings`). The row holds at the other four crossings and at the three CI corners.
+- **Cause:** `csa` starts lowest at ss (0.79 V), and 20 MIP takes it 80 mV below the amplifier's cascode floor there.
+- **Fix:** open, listed in `signoff/pending` as `crossing_charge_linearity`. More range at `csa` is part of the noise budget's rework of the folding sink (DR32).
