@@ -32,7 +32,7 @@ The channel collects holes, so the amplifier output steps down. Its technique is
 
 ## Results
 
-The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of a2e5fbd on 2026-12-25. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF OPEN for `signoff/gaspar.toml`, because the four rows of the wake with leakage miss and are listed in `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every row of the specification is met. `.ci/run` took 725 s on 8 cores. `signoff run --release` was not run on this version.
+The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of b54c4de on 2026-12-25. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF OPEN for `signoff/gaspar.toml`, because the four rows of the wake with leakage miss and are listed in `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every row of the specification is met. `.ci/run` took 789 s on 8 cores. `signoff run --release` was not run on this version.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

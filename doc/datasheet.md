@@ -37,7 +37,7 @@ The configuration register has its own pins, given in the README under "Configur
 
 ## Results
 
-The figures come from `signoff run signoff/gaspar.toml` in `.ci/run` on a clean clone of a2e5fbd. Its verdict was SIGNOFF OPEN, because the four rows of the wake with leakage miss and are listed in `signoff/pending`. Every row of the specification is met. Transistor figures are from the extracted `gaspar_amp` and `gaspar_reset` (capacitance only) with the other leaves as schematics. The model rows come from the Python model (`gaspar/model.py`), whose parameters are block simulations of the same netlists at the same corner. The rows from `one-MIP peak, model` down are the project's own, and the stretch rows gate nothing.
+The figures come from `signoff run signoff/gaspar.toml` in `.ci/run` on a clean clone of b54c4de. Its verdict was SIGNOFF OPEN, because the four rows of the wake with leakage miss and are listed in `signoff/pending`. Every row of the specification is met. Transistor figures are from the extracted `gaspar_amp` and `gaspar_reset` (capacitance only) with the other leaves as schematics. The model rows come from the Python model (`gaspar/model.py`), whose parameters are block simulations of the same netlists at the same corner. The rows from `one-MIP peak, model` down are the project's own, and the stretch rows gate nothing.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
