@@ -276,9 +276,11 @@ with the core extracted.
      - The ``reset`` bench held ``in`` equal to ``csa`` with ideal
        sources, and over 30 mismatch samples RF spread from -10.7 % to
        +23.0 %.
-     - RF is measured on a copy of the reset set to the channel's own
-       levels of ``in``, ``csa`` and Ir, with the test on ``csa`` and
-       ``vg`` held as in a pulse.
+     - RF is measured on a copy of the reset set to the channel's
+       levels of ``in``, ``csa`` and Ir, with its servo held off and the
+       test on ``csa`` and ``vg`` held as in a pulse. The copy does not
+       carry the channel's servo offset, which in the channel drives a
+       DC current through MR and spreads RF further.
      - ``reset`` bench, own rows ``reset_tracking`` (nominal, every
        corner) and ``reset_spread`` (sigma of 30 samples, printed).
    * - DR26
@@ -388,10 +390,10 @@ modes belong to circuits that are not built yet and are open.
      - serious
      - ENC with 1 nA into ``in`` was 182.1 e- at tt, since MR carried the
        leakage and added its shot noise.
-     - Open. The servo now carries the leakage instead of MR, but ENC
-       against leakage, with the sensor's own shot noise given apart,
-       is not yet run.
-     - Not covered yet.
+     - Open. The servo now carries the leakage instead of MR, but its
+       sink MLK adds shot noise of its own, and ENC with 1 nA exceeds
+       160 e- at every corner, before the sensor's own shot noise.
+     - Not covered by a bench yet.
    * - DR32
      - serious
      - The noise budget asked for a folding sink whose overdrive would
@@ -408,7 +410,8 @@ modes belong to circuits that are not built yet and are open.
      - serious
      - No count of MR units or Ir holds tauF at 1 nA, since MR's linear
        range is UT/RF, about 26 pA.
-     - The leakage servo sinks the DC at ``in``, so MR carries a few pA.
+     - The leakage servo sinks the DC at ``in``, so MR no longer
+       carries the leakage.
        With 1 nA the one-MIP peak moves by +0.59, +0.76 and +0.71 % at
        tt, ss_cold and ff_hot, and the one-MIP rows hold up to 5 nA at
        every corner (extracted core).

@@ -2,7 +2,7 @@
 
 Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.4 mV (tt, extracted core, results below) with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
 
-The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. A slow leakage servo (MLK on `in`) takes the sensor's DC leakage, so that MR carries a few pA and keeps its resistance.
+The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. A slow leakage servo (MLK on `in`) takes the sensor's DC leakage off MR. In the channel the servo's input offset drives a DC current through MR, so RF and the reset's time constant vary from channel to channel far more than the reset's own spread. At sf, cold and at low supply the replica's sink leaves saturation and RF rises well above N^2 UT / Ir.
 
 ```
                  Cf 20 fF
@@ -25,18 +25,18 @@ The channel collects holes, so the amplifier output steps down. Its technique is
 |---|---|---|
 | `in` | analog in | sensor electrode, DC-coupled |
 | `out` | analog out | shaped pulse, baseline vdd/2, drives 1 pF |
-| `iref` | bias in | 5 uA from the chip's bias DAC |
+| `iref` | bias in | 5 uA from the chip's bias DAC, flowing before `pd` is released |
 | `pd` | digital in | power-down, active high |
 | `trim3` .. `trim0` | digital in | baseline trim code, 1000b at the nominal baseline, out rising with the code |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
 
 ## Results
 
-The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of b54c4de on 2026-12-25. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF OPEN for `signoff/gaspar.toml`, because the four rows of the wake with leakage miss and are listed in `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every row of the specification is met. `.ci/run` took 789 s on 8 cores. `signoff run --release` was not run on this version.
+The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/run` made on a clean clone of b54c4de on 2026-12-25. `gaspar_amp` and `gaspar_reset` are simulated from their extracted layout (capacitance only) and `gaspar_shaper`, `gaspar_buffer` and `gaspar_bias` from their schematics. `build/signoff/gaspar/spec/table.md` and `values.csv` hold the figures after any run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model rows come from the Python model, whose parameters are block simulations of the same netlists at the same corner. The verdict of that run was SIGNOFF OPEN for `signoff/gaspar.toml`, because the four rows of the wake with leakage miss and are listed in `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every row of the specification is met. `.ci/run` took 789 s on 8 cores. `signoff run --release` was not run on this version. The results are for a 1 pF sensor. ENC rises with the sensor capacitance as in the ENC record (`doc/enc_cin.md`), and at 2 pF the peaking time exceeds 1.3 us at slow, hot corners.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 1 pF (estimate from .noise) | at most 160 e- | 111.1 | 100.0 | 129.2 |
+| ENC at 1 pF with no leakage (estimate from .noise) | at most 160 e- | 111.1 | 100.0 | 129.2 |
 | ENC at typical (stretch) | at most 110 e- | 111.1, missed | | |
 | core open-loop DC gain | at least 60 dB | 74.2 | 76.7 | 68.1 |
 | charge-loop phase margin | at least 55 deg | 106.1 | 102.3 | 112.8 |
@@ -54,7 +54,7 @@ The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/
 | one-MIP peak, model | 6 to 12 mV at tt, 5 to 14 mV | 7.40 | 6.52 | 8.27 |
 | peaking time, model | 0.7 to 1.3 us | 0.980 | 1.132 | 0.834 |
 | reset resistance against N^2 UT / Ir | within 15 % | -3.7 | +13.9 | -13.1 |
-| reset resistance spread (sigma, 30 samples) | printed | 6.0 % | | |
+| reset resistance spread of the reset alone, servo held off (sigma, 30 samples) | printed | 6.0 % | | |
 | Vds of the replica's cascode MC | at least 4 UT | 18.3 | 30.1 | 8.7 |
 | one-MIP peak with 1 nA into `in` | 5 to 14 mV | 7.48 | 6.60 | 8.38 |
 | peaking time with 1 nA into `in` | 0.7 to 1.3 us | 0.963 | 1.131 | 0.811 |
@@ -77,7 +77,7 @@ The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/
 | settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | not within 1 ms | 80 us |
 | charge at `in` from a 1 mV `vdd` step | printed | -6,589 e- | -6,614 e- | -6,506 e- |
 
-The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 68.1 dB at ff_hot, its lowest corner.
+ENC is given with no leakage. With 1 nA into `in` the servo's sink adds its own shot noise, and the channel's ENC exceeds 160 e- at every corner, before the sensor's own shot noise. The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 68.1 dB at ff_hot, its lowest corner.
 
 ![One MIP at out at the three corners and the output noise density at tt, extracted core](doc/pulse_noise.png)
 
@@ -111,8 +111,9 @@ From a fresh clone, on a machine with the tools below:
 The channel has usage rules that come from the design reviews:
 
 - `pd` must be held high while the supply ramps. With `pd` low the wake window never opens and the channel does not settle within 1 ms of the ramp at tt and ss_cold (`powerup` bench, extracted core, CI run above).
+- `iref` must be flowing before `pd` is released, so the bias DAC stays on through power-down. If `iref` starts with the release, the 40 us wake does not hold.
 - A 1 mV step on `vdd` with a 100 ns edge puts about 6,600 e- into `in` (`supply` bench, extracted core, CI run above), so the channel's supply must be regulated and decoupled.
-- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (27 % off at tt with 1 nA, `wake` bench, extracted core, CI run above), and those rows are open in `signoff/pending`.
+- A leakage servo in `gaspar_reset` takes the sensor's DC leakage off `in`. The one-MIP figures hold with 1 nA at every corner, and up to 5 nA (`leakage` bench, extracted core, CI run above). With leakage the wake takes longer than 40 us (27 % off at tt with 1 nA, `wake` bench, extracted core, CI run above), and those rows are open in `signoff/pending`. ENC is given with no leakage. With 1 nA into `in` the servo's sink adds its own shot noise, and the channel's ENC exceeds 160 e- at every corner, before the sensor's own shot noise.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits in `signoff/gaspar.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and Icarus).
 
