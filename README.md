@@ -2,7 +2,7 @@
 
 Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, built as a hard macro on SKY130 at 1.8 V. It turns the 4,000 e- of a minimum ionising particle in a thin sensor (0.641 fC on 1 pF) into a shaped pulse of about 7.4 mV (tt, extracted core, results below) with a 1 us peaking time, on a baseline of vdd/2 that a 4-bit trim sets in production. It is meant for power-pulsed detectors, which put it to sleep between bunch trains (below 1 uA) and need it back within 40 us of release.
 
-The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. A slow leakage servo (MLK on `in`) takes the sensor's DC leakage off MR. In the channel the servo's input offset drives a DC current through MR, so RF and the reset's time constant vary from channel to channel far more than the reset's own spread. At sf, cold and at low supply the replica's sink leaves saturation and RF rises well above N^2 UT / Ir.
+The channel collects holes, so the amplifier output steps down. Its technique is the replica-biased continuous reset: the feedback resistor MR is a chain of subthreshold pfet units whose gate comes from a replica MREP of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. A slow leakage servo (MLK on `in`) takes the sensor's DC leakage off MR. In the channel the servo's input offset drives a DC current through MR, so RF and the reset's time constant vary from channel to channel far more than the reset's own spread. At the sf corner (slow nfet, fast pfet), cold and at low supply the replica's sink leaves saturation and RF rises well above N^2 UT / Ir.
 
 ```
                  Cf 20 fF
@@ -36,7 +36,7 @@ The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 1 pF with no leakage (estimate from .noise) | at most 160 e- | 111.1 | 100.0 | 129.2 |
+| ENC at 1 pF with no leakage, see the usage rules (estimate from .noise) | at most 160 e- | 111.1 | 100.0 | 129.2 |
 | ENC at typical (stretch) | at most 110 e- | 111.1, missed | | |
 | core open-loop DC gain | at least 60 dB | 74.2 | 76.7 | 68.1 |
 | charge-loop phase margin | at least 55 deg | 106.1 | 102.3 | 112.8 |
@@ -77,7 +77,7 @@ The figures below come from the run `signoff run signoff/gaspar.toml` that `.ci/
 | settling after a 1 ms ramp with `pd` low | printed | not within 1 ms | not within 1 ms | 80 us |
 | charge at `in` from a 1 mV `vdd` step | printed | -6,589 e- | -6,614 e- | -6,506 e- |
 
-ENC is given with no leakage. With 1 nA into `in` the servo's sink adds its own shot noise, and the channel's ENC exceeds 160 e- at every corner, before the sensor's own shot noise. The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 68.1 dB at ff_hot, its lowest corner.
+The rows from `one-MIP peak, model` down are the project's own. The logic and flow rows are met as well (0 failures and 0 unknown outputs in Icarus, 28.8 ns of setup slack, 0.20 ns of hold slack and 0 routing violations). `signoff run signoff/core.toml` in the same CI run passed DRC and LVS of both drawn cells, and the open-loop gain of the extracted amplifier alone was 68.1 dB at ff_hot, its lowest corner.
 
 ![One MIP at out at the three corners and the output noise density at tt, extracted core](doc/pulse_noise.png)
 

@@ -2,7 +2,7 @@
 
 Gaspar is one charge-sensitive readout channel for a silicon pixel or strip sensor, delivered as a hard macro on SKY130 at 1.8 V. A minimum ionising particle in a thin sensor leaves 4,000 e- (0.641 fC) on a 1 pF electrode. The channel integrates that charge on a 20 fF feedback capacitor, shapes it with a CR-RC of 1 us peaking time and drives the next stage's 1 pF input with a pulse of about 7.4 mV on a baseline of vdd/2 (tt, extracted core, results below). A 4-bit trim sets the baseline in production, and a serial register (`gaspar_cfg`) holds the code.
 
-The feedback resistor is a chain of 20 subthreshold pfet units (MR) whose gate comes from a replica of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. MR's linear range is only about UT / RF, some 26 pA, so a leakage servo takes the sensor's DC leakage off `in`: an nfet sink (MLK) whose gate integrates the difference between `in` and `csa` with a time constant near 1 ms, so that a pulse barely moves it. In the channel the servo's input offset drives a DC current through MR, so RF and the reset's time constant vary from channel to channel far more than the reset's own spread. At sf, cold and at low supply the replica's sink leaves saturation and RF rises well above N^2 UT / Ir.
+The feedback resistor is a chain of 20 subthreshold pfet units (MR) whose gate comes from a replica of the same unit, so RF follows N^2 UT / Ir over process, supply and temperature. MR's linear range is only about UT / RF, some 26 pA, so a leakage servo takes the sensor's DC leakage off `in`: an nfet sink (MLK) whose gate integrates the difference between `in` and `csa` with a time constant near 1 ms, so that a pulse barely moves it. In the channel the servo's input offset drives a DC current through MR, so RF and the reset's time constant vary from channel to channel far more than the reset's own spread. At the sf corner (slow nfet, fast pfet), cold and at low supply the replica's sink leaves saturation and RF rises well above N^2 UT / Ir.
 
 The channel is meant for power-pulsed detectors. It sleeps below 1 uA between bunch trains and, without leakage, is back within 40 us of the release of `pd`.
 
